@@ -1,0 +1,62 @@
+// Convert bench logic
+
+`timescale 1ns / 1ps
+
+module convert_logic (
+    input  logic [11:0] in_vector,
+    output logic [66:0] out_vector
+);
+
+    logic              clock, reset_n, enable;
+    logic signed [4:0] knee;
+    logic [3:0]        compare;
+
+    assign {clock, reset_n, enable, knee, compare} = in_vector;
+
+    logic        bias_enable, fast_start, ready, select, pixel_reset_b;
+    logic        auto_zero, ramp_reset, ramp_offset;
+    logic [15:0] unit_enable;
+    logic        offset_window, signal_window, row_done;
+    logic [9:0]  count;
+
+    row_sequencer sequencer (
+        .clock, .reset_n, .enable,
+        .bias_enable, .fast_start, .ready, .select, .pixel_reset_b,
+        .auto_zero, .ramp_reset, .ramp_offset, .unit_enable,
+        .offset_window, .signal_window, .count, .row_done
+    );
+
+    logic [9:0] code [4];
+    logic [3:0] code_valid;
+
+    for (genvar c = 0; c < 4; c++) begin : columns
+        column_counter counter (
+            .clock, .reset_n, .compare(compare[c]), .knee,
+            .offset_window, .signal_window, .count, .row_done,
+            .code(code[c]), .code_valid(code_valid[c])
+        );
+    end
+
+    // Address two pixel rows in turn
+    logic row;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) row <= 1'b0;
+        else if (row_done) row <= !row;
+    end
+
+    // Hold every pixel in reset while the block sleeps
+    logic [1:0] row_select, row_reset_b;
+
+    always_comb begin
+        row_select[0] = select && row == 1'b0;
+        row_select[1] = select && row == 1'b1;
+        row_reset_b[0] = bias_enable && (row != 1'b0 || pixel_reset_b);
+        row_reset_b[1] = bias_enable && (row != 1'b1 || pixel_reset_b);
+    end
+
+    assign out_vector = {bias_enable, fast_start, ready, row_select, row_reset_b,
+                         auto_zero, ramp_reset, ramp_offset, unit_enable,
+                         code[0], code[1], code[2], code[3], code_valid[0]};
+
+endmodule

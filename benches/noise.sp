@@ -1,0 +1,116 @@
+* column input-referred noise
+
+.include $ROOT/spice/column.spice
+
+* supplies and bias lines from the references, bench only
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref_n vdd vbn 1u
+xref_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ecas vcasn_src vss vbn vss 1
+Vcas_offset vcasn vcasn_src 0.25
+
+* Load the bias lines with the gates of the other 63 columns (estimate):
+* 44 um2 of L=2 gate on vbn and 1 um2 of cascode gate on vcasn per column.
+Cload_vbn vbn vss 15p
+Cload_vcasn vcasn vss 0.35p
+
+* Hold pd with a source, so that pixel reset noise stays out, 0.30 V under VDD
+* (a column about 0.26 V under its reset level, the middle of the range).
+Vpd pd 0 dc {vdd-0.30} ac 1
+Vsel sel 0 {vdd}
+Vrst rst_b 0 {vdd}
+
+* Drive the ramp input quietly: its noise is the ramp path's share.
+Vramp vramp_src 0 {0.8*vdd}
+Rramp vramp_src vramp 200 noisy=0
+
+* auto-zero controls, closed for the first operating point
+Vaz az 0 {vdd}
+Vazb az_b 0 0
+
+xcol vdd vss rst_b sel pd vramp az az_b cmp vbn vcasn column
+
+* Hold the floating summing and hold nodes at their auto-zero levels through
+* 10 GOhm each (corner about 80 Hz on 200 fF), noiseless so that only the
+* circuit's own noise is counted.
+Vhold_sum hold_sum_src 0 1.0
+Rhold_sum hold_sum_src xcol.xcomparator.sum 10G noisy=0
+Vhold_neg hold_neg_src 0 1.0
+Rhold_neg hold_neg_src xcol.xcomparator.hold 10G noisy=0
+
+* one sky130_fd_sc_hd input on cmp
+xinv cmp vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+
+* find the auto-zero levels with AZ closed
+op
+let level = v(xcol.xcomparator.sum)
+set az_sum = "$&level"
+let level = v(xcol.xcomparator.hold)
+set az_hold = "$&level"
+let level = v(cmp)
+set az_cmp = "$&level"
+let level = v(vdd)
+set vdd_v = "$&level"
+echo "az_sum_v = $az_sum"
+echo "az_hold_v = $az_hold"
+echo "az_cmp_v = $az_cmp"
+
+* open AZ and hold both nodes at those levels
+alter Vhold_sum dc = $az_sum
+alter Vhold_neg dc = $az_hold
+alter Vaz dc = 0
+alter Vazb dc = $vdd_v
+op
+let level = v(xcol.xcomparator.sum)
+echo "open_sum_v = $&level"
+let level = v(cmp)
+echo "open_cmp_v = $&level"
+
+* Move the summing node in 201 steps of 0.1 mV about its auto-zero level and
+* take the level where cmp crosses VDD/2, so that .noise sees the comparator
+* at its trip, where its gain is real.
+let level = $az_sum - 0.01
+set sweep_start = "$&level"
+let level = $az_sum + 0.01
+set sweep_stop = "$&level"
+let level = $vdd_v/2
+set cmp_half = "$&level"
+dc Vhold_sum $sweep_start $sweep_stop 0.0001
+meas dc trip_sum find v(hold_sum_src) when v(cmp)=$cmp_half cross=1
+if trip_sum = 0
+  echo "noise bench: cmp never crossed VDD/2 about the auto-zero level"
+  quit 1
+end
+set trip_sum = "$&trip_sum"
+let level = ($trip_sum - $az_sum)*1e6
+echo "trip_sum_v = $trip_sum"
+echo "trip_offset_uv = $&level"
+alter Vhold_sum dc = $trip_sum
+op
+let level = v(cmp)
+echo "trip_cmp_v = $&level"
+let level = v(xcol.col)
+echo "trip_col_v = $&level"
+let level = v(xcol.xcomparator.sum)
+echo "held_sum_v = $&level"
+let level = v(xcol.xcomparator.hold)
+echo "held_hold_v = $&level"
+
+* gain from the column to cmp
+ac dec 20 1 1e9
+let gain = mag(v(cmp))/mag(v(xcol.col))
+wrdata gain.txt gain
+
+* output noise at cmp and at the column, both with pd as the input
+noise v(cmp) Vpd dec 20 1 1e9
+setplot previous
+wrdata noise_cmp.txt onoise_spectrum
+noise v(xcol.col) Vpd dec 20 1 1e9
+setplot previous
+wrdata noise_col.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,11 @@
+* One column of aarampcolumn
+
+* Ports: supplies, pixel controls, photodiode node, ramp, auto-zero, comparator output, bias lines.
+.subckt column vdd vss rst_b sel pd vramp az az_b cmp vbn vcasn
+xpixel vdd vss rst_b sel col pd pixel
+xload col vbn vcasn vss column_load
+xcomparator vdd vss col vramp az az_b cmp vbn comparator
+
+* Estimate the column-line wire as 1 pF of metal over the pixel array.
+Cw_col col vss 1p
+.ends column
