@@ -4,7 +4,7 @@
 
 module convert_logic (
     input  logic [11:0] in_vector,
-    output logic [66:0] out_vector
+    output logic [30:0] out_vector
 );
 
     logic              clock, reset_n, enable;
@@ -55,8 +55,26 @@ module convert_logic (
         row_reset_b[1] = bias_enable && (row != 1'b1 || pixel_reset_b);
     end
 
+    // Shift the four codes out a nibble a clock after each row
+    logic [39:0] readout;
+    logic [3:0]  readout_left;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            readout <= '0;
+            readout_left <= '0;
+        end else if (code_valid[0]) begin
+            readout <= {code[0], code[1], code[2], code[3]};
+            readout_left <= 4'd10;
+        end else if (readout_left != 4'd0) begin
+            readout <= {readout[35:0], 4'b0};
+            readout_left <= readout_left - 4'd1;
+        end
+    end
+
+    // Keep the vector within the 32 bits that the Icarus shim passes
     assign out_vector = {bias_enable, fast_start, ready, row_select, row_reset_b,
                          auto_zero, ramp_reset, ramp_offset, unit_enable,
-                         code[0], code[1], code[2], code[3], code_valid[0]};
+                         readout[39:36], readout_left != 4'd0};
 
 endmodule
