@@ -8,7 +8,7 @@ CORNER ?= tt
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists clean signoff $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists clean signoff test $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
 
 all: netlists
 
@@ -27,6 +27,11 @@ sim-%: netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 signoff: netlists
+	signoff run $(CONFIG)
+
+# Run the script tests, then the whole sign-off.
+test: netlists
+	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,3 @@
+# Design notes
+
+Each entry records a design failure met while building aarampcolumn, its cause and its fix.
