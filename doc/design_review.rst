@@ -1,0 +1,197 @@
+Design review
+=============
+
+The plan of aarampcolumn was reviewed before any circuit existed, then again after the first cut of the column
+cells and the buffer. This table keeps each fault that the reviews found, how the design closes it, and the test or
+run that shows it closed. The result column says what the last run gave, or why it has not run yet.
+
+Serious findings of the first review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - R1
+     - A reset level of a fixed current times res_high_po follows the resistor corner: 1.51 V at ss_hot and
+       1.11 V at ff_cold, so the ramp top or bottom leaves the buffer's range.
+     - serious
+     - The reset level is 0.80 VDD from a res_high_po divider, filtered below 1 kHz, with a fast-start switch.
+     - ramp bench at ss_hot and ff_cold prints the ramp top and bottom; ramp_inl_fine and ramp_inl_coarse there
+     - not yet run: ramp_ctrl is not built
+   * - R2
+     - pfet_01v8 loads (threshold near 1.1 V at ss_cold) leave no headroom for a pair and its tail at 1.62 V.
+     - serious
+     - Every first stage and every PMOS load that sets a signal node is lvt; the buffer and reset driver use a
+       folded-cascode input.
+     - convert and ramp benches at ss_cold
+     - comparator and buffer are lvt; convert and ramp benches not yet run
+   * - R3
+     - With auto-zero closed each Cr is a full 100 fF to ground, so the buffer drives about 7 pF.
+     - serious
+     - The buffer is designed for 7 pF and its loop is measured in both auto-zero states.
+     - stability bench, buffer_stability, at every corner
+     - met: 70.3 deg worst (ff_cold) of 12 values, schematic, bias lines from bench stand-ins
+   * - R4
+     - A SWOFFSET plate driven from VDD and a 10 MHz buffer give 37.5 dB of supply rejection against 36 dB.
+     - serious
+     - The SWOFFSET plate switches between VSS and Voff; buffer GBW at least 16 MHz.
+     - psrr bench, ramp_psrr, at every corner, one value a held segment
+     - not yet run: the ramp generator is not built
+   * - R5
+     - nfet_01v8 flicker at the input size that the summing-node divider allows exceeds the noise row alone.
+     - serious
+     - The comparator's input pair is nfet_01v8_lvt.
+     - noise bench at ss_hot, input_noise, comparator share printed apart
+     - met: 231.1 uV rms at the longest trip-to-trip time (comparator 207.3 uV), schematic, .noise estimate,
+       bias lines from bench stand-ins
+   * - R6
+     - Pixel levels placed in column volts miss the knee band at ss and ff, because the LSB moves with the MIM.
+     - serious
+     - A first pass of the convert deck measures the slope and places the knee levels; the bench fails when no
+       level lands in the knee band.
+     - convert bench at every corner
+     - not yet run: the convert bench is not built
+   * - R7
+     - .noise with auto-zero open sees the summing node pulled to 0 V by gmin; with it closed, the stage is in
+       unity feedback.
+     - serious
+     - Auto-zero open, each floating node held at its auto-zero level by a 10 GOhm noiseless bench resistor,
+       levels found first with auto-zero closed.
+     - noise bench, which prints the summing-node bias it used
+     - met: the bench prints az_sum_v and held_sum_v and moves the summing node to the trip before .noise
+   * - R8
+     - A pixel far above full scale decays after reset during the conversion and reads dark.
+     - serious
+     - The datasheet states the light level above which delta-reset sampling reads dark; twice full scale must
+       give the full code.
+     - convert bench, over-range level
+     - not yet run: the convert bench is not built
+   * - R9
+     - An nfet_01v8 row select at 0.87 V of source bias drops the column reset to 0.78 V at ss_cold.
+     - serious
+     - Superseded by F2: the select moves to the follower's drain.
+     - convert bench at ss_cold with low-light steps of 5 to 50 mV
+     - not yet run: the convert bench is not built
+
+Minor findings of the first review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result now
+   * - m1
+     - The trim had no path to the coarse units, and 0.5% steps on 8 units gave 0.25% of ratio a step.
+     - minor
+     - Trim segments of the shared master steer onto the coarse group or to dump (see S3 and T2).
+     - ramp bench prints the ratio at trim codes 0 and 7; not yet run
+   * - m2
+     - The reset driver could not settle 0.5 V to 50 uV in 48 clocks at a 60 ns time constant.
+     - minor
+     - Settling counts to auto-zero release (80 clocks), the mid-row reset is 48 clocks, tau at most 55 ns at ss.
+     - ramp bench; not yet run
+   * - m3
+     - A dark pixel's code is zero plus or minus noise, so half of the conversions clamp at 0.
+     - minor
+     - The output adds a pedestal of 16 codes.
+     - convert bench, dark pixel in every row; not yet run
+   * - m4
+     - 64 comparators tripping together kick the ramp by about one LSB; four columns cannot show it.
+     - minor
+     - A flat-field make target with 64 complete comparators, outside CI, recorded in the datasheet.
+     - not yet built
+   * - m5
+     - The CI estimate divided the CPU total by 8, but one convert run is the critical path.
+     - minor
+     - The convert bench is budgeted at about 12 minutes at one corner.
+     - CI run time; not yet measured with the convert bench
+
+Second review and review of the first cut
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result now
+   * - S1
+     - An auto-zeroed comparator rests at its trip point; with SWOFFSET, the units and the count on one clock, a
+       column that rests low stores an offset of 0 and a dark pixel clamps to black.
+     - serious
+     - A 16-clock lead before each conversion: SWRESET opens and SWOFFSET steps up while the units stay on dump.
+     - convert bench with a dark pixel in every row at every corner; not yet run
+   * - S2
+     - At 1.62 V with the MIM low the ramp ends at 0.74 V and a full step takes the column to about 0.23 V.
+     - serious
+     - Buffer and reset driver from 0.72 V to VDD - 0.30 V, column load from 0.20 V, and a crossing run of each
+       block's shortest bench outside CI.
+     - crossing make target; buffer and column load checked at the crossing on the first cut, ramp not yet built
+   * - S3
+     - Separate fine and coarse masters put half their difference into the slope ratio: 3 sigma of 1.7% before
+       the systematic error.
+     - serious
+     - One master for all sixteen units; trim as segments of that master.
+     - ramp bench, slope_ratio_mismatch at every corner; not yet run
+   * - S4
+     - The knee-agreement row had no independent source for the comparator delays.
+     - serious
+     - The model measures tau, td1 and td2 in its own runs; the transistor knee error is interpolated from
+       whole-circuit trips.
+     - model bench, knee_agreement; not yet built
+   * - F1
+     - After auto-zero the first-cut comparator rests at 0.63 V at ss_cold, under the logic threshold.
+     - serious
+     - The leads of S1 in the row sequencer; no change to the comparator.
+     - as S1
+   * - F2
+     - The source-side nfet_01v8_lvt select has 20 mV of overdrive at the reset level at ss_cold.
+     - serious
+     - A pfet_01v8 select between VDD and the follower's drain with at least 150 mV of overdrive.
+     - pixel DC transfer at every corner and at the crossing; convert bench low-light steps at ss_cold; not yet run
+   * - F3
+     - The noise and stability benches take their bias lines from ideal stand-ins.
+     - serious
+     - Every bench takes its bias lines from the bias cell.
+     - noise and stability benches; the bias cell is not built yet
+   * - F4
+     - The noise row used the middle trip-to-trip time, although the longest gives more flicker noise.
+     - minor
+     - The post script prints noise_uv at both the middle (2.3 us) and the longest (9.4 us) time, so the larger is
+       judged.
+     - noise bench at ss_hot: 216.9 and 231.1 uV rms, the larger judged
+   * - T1
+     - The ramp's own knee step was counted in the transistor knee error only.
+     - serious
+     - The model adds the ramp's knee step, measured as the gap at clock 512 between line fits to the two segments.
+     - model bench, knee_agreement; not yet built
+   * - T2
+     - One-sided trim segments give a ratio of 2.04 at the middle code.
+     - serious
+     - A fixed copy of the middle code's segments runs with the fine group; range -1.9% to +1.4% in 0.48% steps.
+     - slope_ratio and slope_ratio_mismatch at the middle code; not yet run
+   * - T3
+     - The heavy bias lines (about 17 pF and 16 pF) take 9 to 18 us to start from a diode of a few uA.
+     - serious
+     - Each heavy line is held through standby or fast-started by a boosted diode that hands over before ready.
+     - wakeup bench at every corner, standby at ff_cold and 85 C; not yet built
+   * - T4
+     - A comparator delay slip moves the model's knee and the transistors' alike and fails no check.
+     - serious
+     - The model-moving fault is the input pair drawn as nfet_01v8, which fails input_noise at ss_hot.
+     - its fault entry; not yet built
