@@ -1,3 +1,15 @@
 # Design notes
 
 Each entry records a design failure met while building aarampcolumn, its cause and its fix.
+
+## Ramp generator
+
+| failure | cause | fix |
+| --- | --- | --- |
+| A W=6 L=50 unit cannot be simulated | The kit's nfet_01v8 models end at L=20 um. | Each unit is four W=6 L=12.5 devices in series, and the master in the bias cell is built the same way. |
+| The first 100 mV of the fine segment bent by 0.31 LSB | The reset driver sensed the falling ramp while SWRESET was open, and its input pair's gate capacitance changed as it turned off. | A sense switch closes the feedback only with SWRESET, and a hold switch makes the driver follow its own output in between, which also keeps it out of saturation. |
+| The coarse segment bowed by 0.6% of slope (INL 0.22 LSB) | Steering switches at L=0.5 enter triode once the ramp falls below VDD less their gate-source voltage, and their channel charge and cascode node load the ramp. | L=0.15 steering switches: 0.13 LSB at tt, 0.14 LSB at ff_cold. |
+| The reset level was set by leakage (1.53 V at tt) | A pseudo-resistor of two diode-connected pfets has no defined resistance. | A replica-biased pfet_01v8_lvt W=0.42 L=20, 1/476 of its replica, gives about 0.3 GOhm set by a current ratio. |
+| The reset driver rang, 835 uV off after 48 clocks | Its tail and sink sat on vbn, which every comparator's sink kicks when the ramp steps at a reset. | A local 2 uA reference from vbp into a diode with 1 pF; the error is below 1 uV at tt. |
+| 52 nA leaked into the held units at ff and 85 C | The dump-switch pfet at L=0.15. | L=1, a few fA. |
+| The fine slope was 7% low | The offset capacitor and node parasitics add to the 10 pF plates. | The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt (50.3 mV/us). |
