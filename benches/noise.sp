@@ -2,13 +2,13 @@
 
 .include $ROOT/spice/column.spice
 
-* supplies and bias lines from the references, bench only
+* supplies, and the bench reference current into the bias cell
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref_n vdd vbn 1u
-xref_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ecas vcasn_src vss vbn vss 1
-Vcas_offset vcasn vcasn_src 0.25
+Iref vdd iref 1u
+Ven en 0 {vdd}
+Vfast_start fast_start 0 0
+xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
 
 * Load the bias lines with the gates of the other 63 columns (estimate):
 * 44 um2 of L=2 gate on vbn and 1 um2 of cascode gate on vcasn per column.
@@ -18,7 +18,7 @@ Cload_vcasn vcasn vss 0.35p
 * Hold pd with a source, so that pixel reset noise stays out, 0.30 V under VDD
 * (a column about 0.26 V under its reset level, the middle of the range).
 Vpd pd 0 dc {vdd-0.30} ac 1
-Vsel sel 0 {vdd}
+Vsel sel_b 0 0
 Vrst rst_b 0 {vdd}
 
 * Drive the ramp input quietly: its noise is the ramp path's share.
@@ -29,7 +29,7 @@ Rramp vramp_src vramp 200 noisy=0
 Vaz az 0 {vdd}
 Vazb az_b 0 0
 
-xcol vdd vss rst_b sel pd vramp az az_b cmp vbn vcasn column
+xcol vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn column
 
 * Hold the floating summing and hold nodes at their auto-zero levels through
 * 10 GOhm each (corner about 80 Hz on 200 fF), noiseless so that only the

@@ -1,9 +1,9 @@
-ramp buffer loop gain in three load states
+ramp buffer and reset driver loop gain
 
 * The loop is broken between out and inn, where the cell brings its inverting
 * input out, by Middlebrook's double injection: one ac run with the series
 * voltage probe, one with the shunt current probe, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Each state has its own buffer, bias references and supply, so the three
+* Each state has its own amplifier, bias cell and supply, so the three
 * loops are injected together without coupling.
 
 * auto-zero closed: 64 Cr straight to the low-impedance summing nodes, input at the ramp top
@@ -13,16 +13,10 @@ Ven_closed en_closed 0 {vdd}
 Vin_closed source_closed 0 {0.81*vdd}
 Rin_closed source_closed in_closed 10k
 XCin_closed in_closed 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-* bias lines from 1 uA references into diodes of the bias cell's geometry
-Ibn_closed vbias_closed vbn_closed 1u
-XMbn_closed vbn_closed vbn_closed 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Ibp_closed vbp_closed 0 1u
-XMbp_closed vbp_closed vbp_closed vbias_closed vbias_closed sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* cascode lines stand in for the bias cell's, 0.25 V from vbn and vbp at tt
-Icn_closed vbias_closed vcasn_closed 1u
-XMcn_closed vcasn_closed vcasn_closed 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Icp_closed vcasp_closed 0 1u
-XMcp_closed vcasp_closed vcasp_closed vbias_closed vbias_closed sky130_fd_pr__pfet_01v8_lvt L=2 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* bias lines from this state's own bias cell, fed by the bench reference current
+Iref_closed vbias_closed iref_closed 1u
+Vfast_start_closed fast_start_closed 0 0
+xbias_closed vbias_closed 0 iref_closed en_closed fast_start_closed vbn_closed vcasn_closed vbp_closed vcasp_closed vbn_ramp_closed vcas_ramp_closed voff_closed bias
 * buffer and loop probes
 Xclosed vdd_closed 0 in_closed inn_closed out_closed vbn_closed vbp_closed vcasn_closed vcasp_closed en_closed ramp_buffer
 Vprobe_closed inn_closed out_closed dc 0 ac 0
@@ -101,16 +95,10 @@ Ven_open en_open 0 {vdd}
 Vin_open source_open 0 {0.525*vdd}
 Rin_open source_open in_open 10k
 XCin_open in_open 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-* bias lines from 1 uA references into diodes of the bias cell's geometry
-Ibn_open vbias_open vbn_open 1u
-XMbn_open vbn_open vbn_open 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Ibp_open vbp_open 0 1u
-XMbp_open vbp_open vbp_open vbias_open vbias_open sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* cascode lines stand in for the bias cell's, 0.25 V from vbn and vbp at tt
-Icn_open vbias_open vcasn_open 1u
-XMcn_open vcasn_open vcasn_open 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Icp_open vcasp_open 0 1u
-XMcp_open vcasp_open vcasp_open vbias_open vbias_open sky130_fd_pr__pfet_01v8_lvt L=2 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* bias lines from this state's own bias cell, fed by the bench reference current
+Iref_open vbias_open iref_open 1u
+Vfast_start_open fast_start_open 0 0
+xbias_open vbias_open 0 iref_open en_open fast_start_open vbn_open vcasn_open vbp_open vcasp_open vbn_ramp_open vcas_ramp_open voff_open bias
 * buffer and loop probes
 Xopen vdd_open 0 in_open inn_open out_open vbn_open vbp_open vcasn_open vcasp_open en_open ramp_buffer
 Vprobe_open inn_open out_open dc 0 ac 0
@@ -310,32 +298,45 @@ XCr_open_63 out_open sum_open_63 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 XCsum_open_63 sum_open_63 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 Rsum_open_63 sum_open_63 0 1G
 
-* reset driver: 10 pF MIM through the reset switch, input at the reset level
-Vdd_reset vdd_reset 0 {vdd}
-Vbias_reset vbias_reset 0 {vdd}
-Ven_reset en_reset 0 {vdd}
-Vin_reset source_reset 0 {0.80*vdd}
-Rin_reset source_reset in_reset 10k
-XCin_reset in_reset 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
-* bias lines from 1 uA references into diodes of the bias cell's geometry
-Ibn_reset vbias_reset vbn_reset 1u
-XMbn_reset vbn_reset vbn_reset 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Ibp_reset vbp_reset 0 1u
-XMbp_reset vbp_reset vbp_reset vbias_reset vbias_reset sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* cascode lines stand in for the bias cell's, 0.25 V from vbn and vbp at tt
-Icn_reset vbias_reset vcasn_reset 1u
-XMcn_reset vcasn_reset vcasn_reset 0 0 sky130_fd_pr__nfet_01v8 L=6 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Icp_reset vcasp_reset 0 1u
-XMcp_reset vcasp_reset vcasp_reset vbias_reset vbias_reset sky130_fd_pr__pfet_01v8_lvt L=2 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* buffer and loop probes
-Xreset vdd_reset 0 in_reset inn_reset out_reset vbn_reset vbp_reset vcasn_reset vcasp_reset en_reset ramp_buffer
-Vprobe_reset inn_reset out_reset dc 0 ac 0
-Iprobe_reset 0 out_reset dc 0 ac 0
-* reset switch, a transmission gate held on, into the 10 pF MIM
-Cw_switch_reset out_reset 0 10f
-XMswp_reset out_reset 0 mim_reset vdd_reset sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XMswn_reset out_reset vdd_reset mim_reset 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XCmim_reset mim_reset 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+* reset driver: SWRESET closed, every unit on dump, feedback broken between ramp and
+* ramp_sense, so it sees the 10 pF MIM, the offset capacitor and the buffer input
+* supply and bias
+Vdd_driver vdd_driver 0 {vdd}
+Iref_driver vdd_driver iref_driver 1u
+Xbias_driver vdd_driver 0 iref_driver en_driver 0 vbn_driver vcasn_driver vbp_driver vcasp_driver vbn_ramp_driver vcas_ramp_driver voff_driver bias
+* logic levels through kit inverters: awake, SWRESET closed, SWOFFSET low, fast start over,
+* every unit and segment steered to dump
+Ven_driver en_driver 0 {vdd}
+Xen_invert_driver en_driver 0 0 vdd_driver vdd_driver en_b_driver sky130_fd_sc_hd__inv_1
+Xen_drive_driver en_b_driver 0 0 vdd_driver vdd_driver en_level_driver sky130_fd_sc_hd__inv_1
+Xswreset_invert_driver en_driver 0 0 vdd_driver vdd_driver swreset_b_driver sky130_fd_sc_hd__inv_1
+Xswreset_drive_driver swreset_b_driver 0 0 vdd_driver vdd_driver swreset_driver sky130_fd_sc_hd__inv_1
+Xswoffset_invert_driver 0 0 0 vdd_driver vdd_driver swoffset_b_driver sky130_fd_sc_hd__inv_1
+Xswoffset_drive_driver swoffset_b_driver 0 0 vdd_driver vdd_driver swoffset_driver sky130_fd_sc_hd__inv_1
+Xfast_invert_driver 0 0 0 vdd_driver vdd_driver fast_start_b_driver sky130_fd_sc_hd__inv_1
+Xhigh_driver 0 0 0 vdd_driver vdd_driver high_driver sky130_fd_sc_hd__inv_1
+Xlow_driver high_driver 0 0 vdd_driver vdd_driver low_driver sky130_fd_sc_hd__inv_1
+
+* Reset control, unit array and buffer
+Xctrl_driver vdd_driver 0 ramp_driver sense_driver dump_driver voff_driver swreset_driver swreset_b_driver
++ swoffset_driver swoffset_b_driver en_level_driver en_b_driver fast_start_b_driver
++ vbn_driver vcasn_driver vbp_driver vcasp_driver ramp_ctrl
+Xcore_driver 0 ramp_driver dump_driver vbn_ramp_driver vcas_ramp_driver
++ low_driver low_driver low_driver low_driver low_driver low_driver low_driver low_driver
++ high_driver high_driver high_driver high_driver high_driver high_driver high_driver high_driver
++ low_driver low_driver low_driver low_driver low_driver low_driver low_driver low_driver
++ high_driver high_driver high_driver high_driver high_driver high_driver high_driver high_driver
++ low_driver high_driver low_driver low_driver low_driver high_driver high_driver high_driver ramp_core
+Xbuffer_driver vdd_driver 0 ramp_driver vramp_driver vramp_driver vbn_driver vbp_driver vcasn_driver vcasp_driver en_level_driver ramp_buffer
+* vramp bus across 64 columns, wire estimate, and the columns' Cr in series with Cp
+Cw_bus_driver vramp_driver 0 150f
+XCload_driver vramp_driver 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
+* wire from the unit array to the reset switch and the buffer input
+Cw_ramp_driver ramp_driver 0 30f
+
+* Loop probes
+Vprobe_driver sense_driver ramp_driver dc 0 ac 0
+Iprobe_driver 0 ramp_driver dc 0 ac 0
 
 .control
 set num_threads=1
@@ -572,14 +573,13 @@ echo "supply current of xclosed: $&supply_closed uA, output minus input $&offset
 let supply_open = -i(vdd_open)*1e6
 let offset_open = (v(out_open) - v(in_open))*1e6
 echo "supply current of xopen: $&supply_open uA, output minus input $&offset_open uV"
-let supply_reset = -i(vdd_reset)*1e6
-let offset_reset = (v(out_reset) - v(in_reset))*1e6
-echo "supply current of xreset: $&supply_reset uA, output minus input $&offset_reset uV"
+let reset_level = v(ramp_driver)
+echo "reset driver: ramp held at $&reset_level V"
 
 * Inject the series voltage probes
 alter @vprobe_closed[acmag] = 1
 alter @vprobe_open[acmag] = 1
-alter @vprobe_reset[acmag] = 1
+alter @vprobe_driver[acmag] = 1
 ac dec 40 1k 2g
 
 * Inject the shunt current probes
@@ -587,8 +587,8 @@ alter @vprobe_closed[acmag] = 0
 alter @iprobe_closed[acmag] = 1
 alter @vprobe_open[acmag] = 0
 alter @iprobe_open[acmag] = 1
-alter @vprobe_reset[acmag] = 0
-alter @iprobe_reset[acmag] = 1
+alter @vprobe_driver[acmag] = 0
+alter @iprobe_driver[acmag] = 1
 ac dec 40 1k 2g
 
 * Combine the two runs and measure each loop
@@ -609,6 +609,7 @@ if crossing_closed > 0
   echo "gbw_mhz = $&gbw_closed"
 else
   echo "loop xclosed: no unity-gain crossing found, no figure"
+  quit 1
 end
 let tv = -ac1.v(out_open)/ac1.v(inn_open)
 let ti = -1/ac2.i(vprobe_open) - 1
@@ -627,24 +628,26 @@ if crossing_open > 0
   echo "gbw_mhz = $&gbw_open"
 else
   echo "loop xopen: no unity-gain crossing found, no figure"
+  quit 1
 end
-let tv = -ac1.v(out_reset)/ac1.v(inn_reset)
-let ti = -1/ac2.i(vprobe_reset) - 1
-let loop_reset = (tv*ti - 1)/(tv + ti + 2)
-let loop_db_reset = db(loop_reset)
-let loop_phase_reset = 180/pi*cph(loop_reset)
-let dc_gain_reset = loop_db_reset[0]
-let crossing_reset = -1
-meas ac crossing_reset when loop_db_reset=0 fall=1
-if crossing_reset > 0
-  meas ac phase_reset find loop_phase_reset at=crossing_reset
-  let margin_reset = 180 + phase_reset
-  let gbw_reset = crossing_reset/1e6
-  echo "loop xreset: dc loop gain $&dc_gain_reset dB"
-  echo "phase_margin_deg = $&margin_reset"
-  echo "gbw_mhz = $&gbw_reset"
+let tv = -ac1.v(ramp_driver)/ac1.v(sense_driver)
+let ti = -1/ac2.i(vprobe_driver) - 1
+let loop_driver = (tv*ti - 1)/(tv + ti + 2)
+let loop_db_driver = db(loop_driver)
+let loop_phase_driver = 180/pi*cph(loop_driver)
+let dc_gain_driver = loop_db_driver[0]
+let crossing_driver = -1
+meas ac crossing_driver when loop_db_driver=0 fall=1
+if crossing_driver > 0
+  meas ac phase_driver find loop_phase_driver at=crossing_driver
+  let margin_driver = 180 + phase_driver
+  let gbw_driver = crossing_driver/1e6
+  echo "loop xdriver: dc loop gain $&dc_gain_driver dB"
+  echo "phase_margin_deg = $&margin_driver"
+  echo "gbw_mhz = $&gbw_driver"
 else
-  echo "loop xreset: no unity-gain crossing found, no figure"
+  echo "loop xdriver: no unity-gain crossing found, no figure"
+  quit 1
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 * One column of aarampcolumn
 
-* Ports: supplies, pixel controls, photodiode node, ramp, auto-zero, comparator output, bias lines.
-.subckt column vdd vss rst_b sel pd vramp az az_b cmp vbn vcasn
-xpixel vdd vss rst_b sel col pd pixel
+* Ports: supplies, pixel controls (select active low), photodiode node, ramp, auto-zero, comparator output, bias lines.
+.subckt column vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn
+xpixel vdd vss rst_b sel_b col pd pixel
 xload col vbn vcasn vss column_load
 xcomparator vdd vss col vramp az az_b cmp vbn comparator
 

@@ -6,13 +6,14 @@ S {}
 E {}
 T {3T pixel, delta-reset sampling} 0 -200 0 0 0.4 0.4 {}
 T {reset: pfet_01v8 W=0.42 L=0.15, minimum size; a PMOS resets pd fully to VDD with no threshold drop in the 16-clock reset, and a small device adds little pd capacitance} 260 -120 0 0 0.2 0.2 {}
-T {follower: nfet_01v8_lvt W=1 L=0.5; lvt keeps the column reset near 0.8 V at 1.62 V ss_cold; its 0.5 um2 gate is a compromise between flicker and the channel charge that a select edge moves onto pd} 560 -120 0 0 0.2 0.2 {}
-T {select: nfet_01v8_lvt W=2 L=0.15; lvt and wide so that it stays a low-drop switch with 0.8 V of source bias at ss_cold (review R9)} 560 120 0 0 0.2 0.2 {}
+T {follower: nfet_01v8_lvt W=1 L=0.5, source on col; lvt keeps the column reset near 0.8 V at 1.62 V ss_cold; its 0.5 um2 gate is a compromise between flicker and the channel charge that a select edge moves onto pd} 560 -120 0 0 0.2 0.2 {}
+T {select: pfet_01v8 W=1 L=0.5 between vdd and the follower's drain, on while sel_b is low; its gate swings the whole supply with its source at vdd, so it keeps 0.60 V of overdrive at the reset level at ss_cold, where the source-side select of the first cut kept 20 mV; L=0.5 rather than 0.15 because a deselected L=0.15 select leaks into the column through its follower (2 mV a row at ff and 85 C), and its 3 uA drop of 40 mV comes off the follower's drain, not the column} 560 120 0 0 0.2 0.2 {}
 T {Cw_pd: wire estimate of the pd node (follower gate to reset drain and photodiode)} 0 220 0 0 0.2 0.2 {}
+T {A deselected row's follower stays on col with its drain floating; its drain settles at the lower of col and pd less a threshold, and only its junctions and the select's leakage reach the column} 0 260 0 0 0.2 0.2 {}
 C {iopin.sym} 20 -160 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 20 -130 0 0 {name=p2 lab=vss}
 C {ipin.sym} 20 -100 0 0 {name=p3 lab=rst_b}
-C {ipin.sym} 20 -70 0 0 {name=p4 lab=sel}
+C {ipin.sym} 20 -70 0 0 {name=p4 lab=sel_b}
 C {iopin.sym} 20 -40 0 0 {name=p5 lab=col}
 C {iopin.sym} 20 -10 0 0 {name=p6 lab=pd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=M_reset L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -21,15 +22,15 @@ C {lab_pin.sym} 180 -40 0 0 {name=l2 lab=rst_b}
 C {lab_pin.sym} 220 -10 0 0 {name=l3 lab=pd}
 C {lab_pin.sym} 220 -40 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -40 0 0 {name=M_follower L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -70 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 520 -70 0 0 {name=l5 lab=follower_drain}
 C {lab_pin.sym} 480 -40 0 0 {name=l6 lab=pd}
-C {lab_pin.sym} 520 -10 0 0 {name=l7 lab=follower_source}
+C {lab_pin.sym} 520 -10 0 0 {name=l7 lab=col}
 C {lab_pin.sym} 520 -40 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M_select L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 70 0 0 {name=l9 lab=follower_source}
-C {lab_pin.sym} 480 100 0 0 {name=l10 lab=sel}
-C {lab_pin.sym} 520 130 0 0 {name=l11 lab=col}
-C {lab_pin.sym} 520 100 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M_select L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 70 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 480 100 0 0 {name=l10 lab=sel_b}
+C {lab_pin.sym} 520 130 0 0 {name=l11 lab=follower_drain}
+C {lab_pin.sym} 520 100 0 0 {name=l12 lab=vdd}
 C {capa.sym} 100 200 0 0 {name=Cw_pd value=1f}
 C {lab_pin.sym} 100 170 0 0 {name=l13 lab=pd}
 C {lab_pin.sym} 100 230 0 0 {name=l14 lab=vss}

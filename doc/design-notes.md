@@ -13,3 +13,16 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | The reset driver rang, 835 uV off after 48 clocks | Its tail and sink sat on vbn, which every comparator's sink kicks when the ramp steps at a reset. | A local 2 uA reference from vbp into a diode with 1 pF; the error is below 1 uV at tt. |
 | 52 nA leaked into the held units at ff and 85 C | The dump-switch pfet at L=0.15. | L=1, a few fA. |
 | The fine slope was 7% low | The offset capacitor and node parasitics add to the 10 pF plates. | The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt (50.3 mV/us). |
+
+## Bias cell and pixel
+
+| failure | cause | fix |
+| --- | --- | --- |
+| lvt pmos mirrors gained 4% at 1 uA and 16% at 40 nA | Drain-induced barrier lowering of pfet_01v8_lvt. | Every feed is a regular pfet_01v8, which copies within 0.2%. |
+| An uncascoded W=2 L=2 nmos copy moved 7% a volt at 200 nA | Output conductance at low current. | The copies of iref are cascoded, which halves the spread. |
+| The first row after wake-up ran 39% steep, recovering over 5 us | A held ramp line tied to the master was refilled in standby while the units' drains were collapsed; the channels gave back about 0.6 pC at wake-up. | vbn_ramp is switched off the master in standby and keeps its charge on the units' gates. |
+| The held ramp feed moved when the boost switched | Boost sinks on iref, and boost switching kicked the pmos reference pa. | A separate boost reference pb, fed from nref. |
+| vbn rose 25 mV for 0.5 us after the boost | Feeds still on after the boost pumped their drains 0.4 V above VDD, and the charge leaked into vbn. | Small devices tie those drains to the rail once the boost falls. |
+| vbn fell 4% when the boost let go | The boost diodes take channel charge from the line. | MIMs driven by the boost signals put the charge back. |
+| A deselected L=0.15 pixel select leaked 2 mV a row into the column at ff and 85 C | Subthreshold leakage of a short select. | The drain-side pfet_01v8 select is W=1 L=0.5 (under 1 uV). |
+| At wake-up the 64 comparators flipped together and pushed vbn up 25 mV | Their inputs float while the ramp comes up, and their second-stage sinks share vbn. | Auto-zero is held closed from enable until the end of the first row's auto-zero phase. |
