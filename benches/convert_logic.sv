@@ -3,26 +3,28 @@
 `timescale 1ns / 1ps
 
 module convert_logic (
-    input  logic [11:0] in_vector,
+    input  logic [14:0] in_vector,
     output logic [30:0] out_vector
 );
 
     logic              clock, reset_n, enable;
     logic signed [4:0] knee;
+    logic [2:0]        trim_select;
     logic [3:0]        compare;
 
-    assign {clock, reset_n, enable, knee, compare} = in_vector;
+    assign {clock, reset_n, enable, knee, trim_select, compare} = in_vector;
 
     logic        bias_enable, fast_start, ready, select, pixel_reset_b;
     logic        auto_zero, ramp_reset, ramp_offset;
     logic [15:0] unit_enable;
+    logic [2:0]  trim;
     logic        offset_window, signal_window, row_done;
     logic [9:0]  count;
 
     row_sequencer sequencer (
-        .clock, .reset_n, .enable,
+        .clock, .reset_n, .enable, .trim_select,
         .bias_enable, .fast_start, .ready, .select, .pixel_reset_b,
-        .auto_zero, .ramp_reset, .ramp_offset, .unit_enable,
+        .auto_zero, .ramp_reset, .ramp_offset, .unit_enable, .trim,
         .offset_window, .signal_window, .count, .row_done
     );
 
@@ -45,19 +47,36 @@ module convert_logic (
         else if (row_done) row <= !row;
     end
 
+    // Read each pixel row once while the block wakes, resetting it while
+    // selected: a pixel last reset while deselected is lifted far above its
+    // reset level when its follower's channel first rises with the column
+    logic [7:0] wake_clock;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) wake_clock <= '0;
+        else if (!bias_enable) wake_clock <= '0;
+        else if (!ready && wake_clock != 8'hff) wake_clock <= wake_clock + 8'd1;
+    end
+
+    // Keep row 1 selected until the first row, so the column never drops
+    logic [1:0] preread_select, preread_reset;
+
+    assign preread_select[0] = !ready && wake_clock >= 8'd16 && wake_clock < 8'd56;
+    assign preread_reset[0] = !ready && wake_clock >= 8'd16 && wake_clock < 8'd46;
+    assign preread_select[1] = !ready && wake_clock >= 8'd66;
+    assign preread_reset[1] = !ready && wake_clock >= 8'd66 && wake_clock < 8'd96;
+
     // Hold every pixel in reset while the block sleeps
     logic [1:0] row_select, row_reset_b;
 
-    always_comb begin
-        row_select[0] = select && row == 1'b0;
-        row_select[1] = select && row == 1'b1;
-        row_reset_b[0] = bias_enable && (row != 1'b0 || pixel_reset_b);
-        row_reset_b[1] = bias_enable && (row != 1'b1 || pixel_reset_b);
-    end
+    assign row_select[0] = (select && row == 1'b0) || preread_select[0];
+    assign row_select[1] = (select && row == 1'b1) || preread_select[1];
+    assign row_reset_b[0] = bias_enable && !preread_reset[0] && (row != 1'b0 || pixel_reset_b);
+    assign row_reset_b[1] = bias_enable && !preread_reset[1] && (row != 1'b1 || pixel_reset_b);
 
-    // Shift the four codes out a nibble a clock after each row
+    // Shift the four codes out two bits a clock after each row
     logic [39:0] readout;
-    logic [3:0]  readout_left;
+    logic [4:0]  readout_left;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -65,16 +84,16 @@ module convert_logic (
             readout_left <= '0;
         end else if (code_valid[0]) begin
             readout <= {code[0], code[1], code[2], code[3]};
-            readout_left <= 4'd10;
-        end else if (readout_left != 4'd0) begin
-            readout <= {readout[35:0], 4'b0};
-            readout_left <= readout_left - 4'd1;
+            readout_left <= 5'd20;
+        end else if (readout_left != 5'd0) begin
+            readout <= {readout[37:0], 2'b0};
+            readout_left <= readout_left - 5'd1;
         end
     end
 
     // Keep the vector within the 32 bits that the Icarus shim passes
-    assign out_vector = {bias_enable, fast_start, ready, row_select, row_reset_b,
-                         auto_zero, ramp_reset, ramp_offset, unit_enable,
-                         readout[39:36], readout_left != 4'd0};
+    assign out_vector = {bias_enable, fast_start, row_select, row_reset_b,
+                         auto_zero, ramp_reset, ramp_offset, unit_enable, trim,
+                         readout[39:38], readout_left != 5'd0};
 
 endmodule

@@ -19,12 +19,8 @@ module column_counter #(
     localparam int FULL_CODE = 1023;
     localparam int OFFSET_FULL = 128;
 
-    logic [1:0]  sync;
-    logic        compare_sync;
-    logic        offset_tripped, signal_tripped;
-    logic [7:0]  offset_code;
-    logic [10:0] signal_value;
-    logic        signal_at_zero;
+    logic [1:0] sync;
+    logic       compare_sync;
 
     // Synchronise the comparator output
     always_ff @(posedge clock or negedge reset_n) begin
@@ -33,26 +29,29 @@ module column_counter #(
     end
     assign compare_sync = sync[1];
 
-    // Apply the two-slope count law
-    logic signed [11:0] switch_count;
-    logic [10:0]        law_value;
+    // Apply the two-slope count law: n below the switch, 2n - K - k above it
+    logic signed [11:0] switch_count, doubled;
+    logic        [10:0] law_value;
 
     always_comb begin
         switch_count = 12'(KNEE_COUNT) + 12'(knee);
-        if ($signed({2'b00, count}) < switch_count)
-            law_value = 11'(count);
-        else
-            law_value = 11'($signed({1'b0, count, 1'b0}) - switch_count);
+        doubled = $signed({1'b0, count, 1'b0}) - switch_count;
+        if ($signed({2'b00, count}) < switch_count) law_value = 11'(count);
+        else law_value = 11'(doubled);
     end
 
     // Latch each conversion at its first low sample
+    logic        offset_tripped, signal_tripped, signal_at_zero;
+    logic [7:0]  offset_code;
+    logic [10:0] signal_value;
+
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             offset_tripped <= 1'b0;
             signal_tripped <= 1'b0;
+            signal_at_zero <= 1'b0;
             offset_code <= 8'(OFFSET_FULL);
             signal_value <= '0;
-            signal_at_zero <= 1'b0;
         end else begin
             if (offset_window) begin
                 if (count == 10'd0) begin
@@ -79,10 +78,10 @@ module column_counter #(
     // Subtract the offset and add the pedestal
     logic signed [12:0] difference;
 
-    always_comb begin
-        difference = $signed({2'b00, signal_value}) - $signed({5'b0, offset_code}) + 13'(PEDESTAL);
-    end
+    assign difference = $signed({2'b00, signal_value}) - $signed({5'b0, offset_code})
+                        + $signed(13'(PEDESTAL));
 
+    // Clamp the code once the row is done
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             code <= '0;
@@ -92,7 +91,7 @@ module column_counter #(
             if (row_done) begin
                 if (!signal_tripped) code <= 10'(FULL_CODE);
                 else if (signal_at_zero || difference < 0) code <= '0;
-                else if (difference > FULL_CODE) code <= 10'(FULL_CODE);
+                else if (difference > 13'sd1023) code <= 10'(FULL_CODE);
                 else code <= 10'(difference);
             end
         end

@@ -26,3 +26,13 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | vbn fell 4% when the boost let go | The boost diodes take channel charge from the line. | MIMs driven by the boost signals put the charge back. |
 | A deselected L=0.15 pixel select leaked 2 mV a row into the column at ff and 85 C | Subthreshold leakage of a short select. | The drain-side pfet_01v8 select is W=1 L=0.5 (under 1 uV). |
 | At wake-up the 64 comparators flipped together and pushed vbn up 25 mV | Their inputs float while the ramp comes up, and their second-stage sinks share vbn. | Auto-zero is held closed from enable until the end of the first row's auto-zero phase. |
+
+## Row logic and the convert bench
+
+| failure | cause | fix |
+| --- | --- | --- |
+| The logic ran about twice as fast as the clock | With adc_bridge in_low below in_high the clock passes through an unknown state, and 0 to x to 1 gives two rising edges. | One threshold at VDD/2 on the clock bridge. |
+| A second transient left the logic where it stopped | A second tran in the same ngspice process, with or without reset, does not restart the Icarus simulation. | One transient with stop, alter and resume for the first pass. |
+| Dark pixels read 0 in the first rows after wake-up | A pixel last reset while deselected (the sleep reset) is lifted about 220 mV above VDD on its first select with the drain-side pfet select: the column rises from 0 V and the follower channel bootstraps the photodiode, which leaks back over microseconds. | During wake-up each pixel row is selected and reset once, so every pixel was last reset while selected. This lives in the bench's logic wrapper and is listed as open for the product. |
+| The ramp never ran from a cold operating point | The held vbn_ramp line starts at 0 V, and its 0.24 uA master needs tens of microseconds. | The bench starts awake and sleeps from 20 ns until the logic wakes it. |
+| Knee levels placed by column-step interpolation missed by 3 to 40 counts | The pixel transfer depends on its history and level. | Probe the photodiode and column before each pixel's light, and correct the trials with fractional trip counts. |
