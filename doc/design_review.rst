@@ -24,40 +24,39 @@ Serious findings of the first review
      - serious
      - The reset level is 0.80 VDD from a res_high_po divider, filtered below 1 kHz, with a fast-start switch.
      - ramp bench at ss_hot and ff_cold prints the ramp top and bottom; ramp_inl_fine and ramp_inl_coarse there
-     - not yet run: ramp_ctrl is not built
+     - met: ramp top and bottom 1.309 and 0.868 V at ss_hot, 1.600 and 0.989 V at ff_cold; INL at most 0.140 LSB
    * - R2
      - pfet_01v8 loads (threshold near 1.1 V at ss_cold) leave no headroom for a pair and its tail at 1.62 V.
      - serious
      - Every first stage and every PMOS load that sets a signal node is lvt; the buffer and reset driver use a
        folded-cascode input.
      - convert and ramp benches at ss_cold
-     - comparator and buffer are lvt; convert and ramp benches not yet run
+     - met: convert bench at ss_cold 3.169 LSB, ramp bench slope ratio 1.9993 at ss_cold
    * - R3
      - With auto-zero closed each Cr is a full 100 fF to ground, so the buffer drives about 7 pF.
      - serious
      - The buffer is designed for 7 pF and its loop is measured in both auto-zero states.
      - stability bench, buffer_stability, at every corner
-     - met: 70.3 deg worst (ff_cold) of 12 values, schematic, bias lines from bench stand-ins
+     - met: 60.1 deg worst (reset driver at ff_cold), buffer 71.0 deg or more in both states, schematic
    * - R4
      - A SWOFFSET plate driven from VDD and a 10 MHz buffer give 37.5 dB of supply rejection against 36 dB.
      - serious
      - The SWOFFSET plate switches between VSS and Voff; buffer GBW at least 16 MHz.
      - psrr bench, ramp_psrr, at every corner, one value a held segment
-     - not yet run: the ramp generator is not built
+     - met: 58.7 to 60.7 dB over both held segments at four corners, schematic
    * - R5
      - nfet_01v8 flicker at the input size that the summing-node divider allows exceeds the noise row alone.
      - serious
      - The comparator's input pair is nfet_01v8_lvt.
      - noise bench at ss_hot, input_noise, comparator share printed apart
-     - met: 231.1 uV rms at the longest trip-to-trip time (comparator 207.3 uV), schematic, .noise estimate,
-       bias lines from bench stand-ins
+     - met: 250.2 uV rms at the longest trip-to-trip time, schematic, .noise estimate, bias lines from the bias cell
    * - R6
      - Pixel levels placed in column volts miss the knee band at ss and ff, because the LSB moves with the MIM.
      - serious
      - A first pass of the convert deck measures the slope and places the knee levels; the bench fails when no
        level lands in the knee band.
      - convert bench at every corner
-     - not yet run: the convert bench is not built
+     - met: 2 to 3 of 4 knee levels land in the band at each corner
    * - R7
      - .noise with auto-zero open sees the summing node pulled to 0 V by gmin; with it closed, the stage is in
        unity feedback.
@@ -72,13 +71,13 @@ Serious findings of the first review
      - The datasheet states the light level above which delta-reset sampling reads dark; twice full scale must
        give the full code.
      - convert bench, over-range level
-     - not yet run: the convert bench is not built
+     - met: a step of 975 mV gives code 1023 at tt; the light level above which a pixel reads dark is not yet in a datasheet
    * - R9
      - An nfet_01v8 row select at 0.87 V of source bias drops the column reset to 0.78 V at ss_cold.
      - serious
      - Superseded by F2: the select moves to the follower's drain.
      - convert bench at ss_cold with low-light steps of 5 to 50 mV
-     - not yet run: the convert bench is not built
+     - met: convert_corners 3.169 LSB at ss_cold with steps of about 9 and 39 mV
 
 Minor findings of the first review
 ----------------------------------
@@ -96,27 +95,27 @@ Minor findings of the first review
      - The trim had no path to the coarse units, and 0.5% steps on 8 units gave 0.25% of ratio a step.
      - minor
      - Trim segments of the shared master steer onto the coarse group or to dump (see S3 and T2).
-     - ramp bench prints the ratio at trim codes 0 and 7; not yet run
+     - ramp bench: ratio 1.965 at code 0 and 2.019 at code 7 at tt
    * - m2
      - The reset driver could not settle 0.5 V to 50 uV in 48 clocks at a 60 ns time constant.
      - minor
      - Settling counts to auto-zero release (80 clocks), the mid-row reset is 48 clocks, tau at most 55 ns at ss.
-     - ramp bench; not yet run
+     - a settling run of the ramp generator outside CI, not yet a bench of the project: 3 uV after 80 clocks, 27 uV after the 48-clock step at ss_hot
    * - m3
      - A dark pixel's code is zero plus or minus noise, so half of the conversions clamp at 0.
      - minor
      - The output adds a pedestal of 16 codes.
-     - convert bench, dark pixel in every row; not yet run
+     - convert bench: dark pixels give codes 16 to 18 at tt
    * - m4
      - 64 comparators tripping together kick the ramp by about one LSB; four columns cannot show it.
      - minor
      - A flat-field make target with 64 complete comparators, outside CI, recorded in the datasheet.
-     - not yet built
+     - not yet built, listed as flat_field in the pending list
    * - m5
      - The CI estimate divided the CPU total by 8, but one convert run is the critical path.
      - minor
      - The convert bench is budgeted at about 12 minutes at one corner.
-     - CI run time; not yet measured with the convert bench
+     - one convert run takes about 6 minutes at tt; the whole CI about 17 minutes on 8 cores
 
 Second review and review of the first cut
 -----------------------------------------
@@ -135,19 +134,19 @@ Second review and review of the first cut
        column that rests low stores an offset of 0 and a dark pixel clamps to black.
      - serious
      - A 16-clock lead before each conversion: SWRESET opens and SWOFFSET steps up while the units stay on dump.
-     - convert bench with a dark pixel in every row at every corner; not yet run
+     - convert bench with a dark pixel in every row at every corner: met
    * - S2
      - At 1.62 V with the MIM low the ramp ends at 0.74 V and a full step takes the column to about 0.23 V.
      - serious
      - Buffer and reset driver from 0.72 V to VDD - 0.30 V, column load from 0.20 V, and a crossing run of each
        block's shortest bench outside CI.
-     - crossing make target; buffer and column load checked at the crossing on the first cut, ramp not yet built
+     - crossing run at four crossings: met; the column load leaves its 2% band at 0.21 to 0.26 V and stays listed
    * - S3
      - Separate fine and coarse masters put half their difference into the slope ratio: 3 sigma of 1.7% before
        the systematic error.
      - serious
      - One master for all sixteen units; trim as segments of that master.
-     - ramp bench, slope_ratio_mismatch at every corner; not yet run
+     - ramp bench, slope_ratio_mismatch: 1.9913 to 2.0029 over 48 samples
    * - S4
      - The knee-agreement row had no independent source for the comparator delays.
      - serious
@@ -163,12 +162,12 @@ Second review and review of the first cut
      - The source-side nfet_01v8_lvt select has 20 mV of overdrive at the reset level at ss_cold.
      - serious
      - A pfet_01v8 select between VDD and the follower's drain with at least 150 mV of overdrive.
-     - pixel DC transfer at every corner and at the crossing; convert bench low-light steps at ss_cold; not yet run
+     - pixel_dc bench: select overdrive 0.602 V at ss_cold, gain 0.889 near reset; convert at ss_cold met
    * - F3
      - The noise and stability benches take their bias lines from ideal stand-ins.
      - serious
      - Every bench takes its bias lines from the bias cell.
-     - noise and stability benches; the bias cell is not built yet
+     - noise and stability benches take their lines from the bias cell: met
    * - F4
      - The noise row used the middle trip-to-trip time, although the longest gives more flicker noise.
      - minor
@@ -184,12 +183,12 @@ Second review and review of the first cut
      - One-sided trim segments give a ratio of 2.04 at the middle code.
      - serious
      - A fixed copy of the middle code's segments runs with the fine group; range -1.9% to +1.4% in 0.48% steps.
-     - slope_ratio and slope_ratio_mismatch at the middle code; not yet run
+     - slope_ratio 1.9941 to 1.9993 at the middle code: met
    * - T3
      - The heavy bias lines (about 17 pF and 16 pF) take 9 to 18 us to start from a diode of a few uA.
      - serious
      - Each heavy line is held through standby or fast-started by a boosted diode that hands over before ready.
-     - wakeup bench at every corner, standby at ff_cold and 85 C; not yet built
+     - wakeup 0.739 to 0.936 us, first-row slope within 0.4% of settled; standby 0.820 uA: met
    * - T4
      - A comparator delay slip moves the model's knee and the transistors' alike and fails no check.
      - serious

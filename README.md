@@ -1,52 +1,91 @@
 # aarampcolumn
 
-aarampcolumn is a 10-bit single-slope column ADC for SKY130 at 1.8 V with a two-segment piecewise-linear ramp, for the column readout of a duty-cycled vision sensor. One ramp generator serves 64 columns. Each column reads a 3T pixel by delta-reset sampling and converts twice, once for the comparator's offset and once for the pixel step, with digital CDS. The ramp runs 512 clocks at the fine slope (one LSB of 500 uV a clock) and 256 clocks at twice that slope, so a row needs 128 + 768 = 896 conversion clocks at 100 MHz against 1152 for a linear ramp. The ramp generator follows the I/C piecewise-linear ramp of "ADC Techniques for Optimized Conversion Time in CMOS Image Sensors" (Section IV).
+aarampcolumn is a 10-bit single-slope column ADC for SKY130 at 1.8 V with a two-segment piecewise-linear ramp, for the column readout of a duty-cycled vision sensor that wakes for each frame. One ramp generator serves 64 columns. Each column reads a 3T pixel by delta-reset sampling and converts twice, once for the comparator's own offset and once for the pixel step, with digital CDS. The ramp runs 512 clocks at the fine slope (one LSB of 500 uV a clock) and 256 clocks at twice that slope, where photon shot noise hides the coarser step. A row therefore needs 128 + 768 = 896 conversion clocks at 100 MHz, against 1152 for a linear ramp. The ramp generator follows the I/C piecewise-linear ramp of "ADC Techniques for Optimized Conversion Time in CMOS Image Sensors" (Section IV), carried from a 65 nm image-sensor process to SKY130 with a 3T pixel, a cap_mim_m3_1 integration capacitor, a relaxed column pitch and a power-down with a defined wake-up.
 
 ```
- IREF EN                       trim[2:0]   unit enables[15:0]
-   |  |                           |               |
- +-v--v-+  bias lines  +----------v---------------v-----------+
- | bias |------------->| ramp_core (16 steered unit sinks,     |
- +------+   Voff       |  10 pF MIM) + ramp_ctrl (reset level, |
-                       |  reset driver, SWRESET, SWOFFSET)     |
-                       +------------------+--------------------+
-                                          | ramp
-                                   +------v------+
-                                   | ramp_buffer |
-                                   +------+------+
-                                          | vramp to 64 comparators
- pixel --col--+--> column_load            |
-  (3T)         +--Cp--> sum <--Cr---------+
-                   comparator --> cmp --> column_counter
+ IREF  EN                        trim[2:0]   unit enables[15:0]
+   |   |                            |               |
+ +-v---v-+  bias lines  +-----------v---------------v------------+
+ | bias  |------------->| ramp_core: 16 steered unit sinks, trim  |
+ +-------+   Voff       |   segments, 10 pF cap_mim_m3_1          |
+                        | ramp_ctrl: 0.80 VDD reset level, reset  |
+                        |   driver, SWRESET, SWOFFSET             |
+                        +--------------------+--------------------+
+                                             | ramp
+                                      +------v------+
+                                      | ramp_buffer |  unity gain
+                                      +------+------+
+                                             | vramp to 64 comparators
+ pixel --col--+--> column_load               |
+  (3T)         +--Cp--> sum <--Cr------------+
+                    comparator --> cmp --> column_counter (SystemVerilog)
 ```
 
-## Status
+## Blocks
 
-The pixel, column load, comparator and ramp buffer have first cuts. The ramp core, ramp control, bias cell, the whole-circuit bench and the model are not built yet, and every row that waits for them stands in `signoff/pending` with its reason.
+Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. The logic is SystemVerilog in `rtl/`.
+
+| cell | view | ports | function |
+| --- | --- | --- | --- |
+| pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset, nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
+| column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink, about 3 uA |
+| comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair with an lvt load, common-source second stage, Cp and Cr of 100 fF |
+| ramp_core | xschem | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
+| ramp_ctrl | xschem | vdd vss ramp ramp_sense dump voff swreset swreset_b swoffset swoffset_b en en_b fast_start_b vbn vcasn vbp vcasp | reset divider and filter, reset driver, SWRESET, SWOFFSET capacitor |
+| ramp_buffer | xschem | vdd vss in inn out vbn vbp vcasn vcasp en | lvt folded-cascode first stage, Miller second stage |
+| bias | xschem | vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff | mirrors the 1 uA reference into every line, holds the ramp master through standby, boosts the heavy lines at wake-up |
+| column | SPICE | vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn | pixel, load and comparator with the column-line wire |
+| ramp_gen | SPICE | vdd vss vramp unit_en0..15 trim0..2 swreset swoffset en fast_start, bias lines | ramp_core, ramp_ctrl, ramp_buffer and the kit cells that bring each digital input in |
+| aarampcolumn | SPICE | per-block supplies, iref, row controls, pd0..3, compare0..3 | bias, ramp_gen and four columns with their kit-cell drivers, as the convert bench uses them |
+| row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
+| column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
+
+The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 11, from `make knee`, which runs the convert bench at tt with k = 0 and rounds the coarse codes' offset from the two-slope law (10.8 LSB).
 
 ## Results
 
-| row | figure | limit | run | view |
+The figures below come from the run `signoff run signoff/aarampcolumn.toml` of CI on the commit that carries this page, on the schematic netlists with estimated wire loads (no layout is extracted yet). Noise is an estimate from .noise. A row not yet built stands in `signoff/pending` with its reason.
+
+| row | figure (worst) | limit | run and corners | view |
 | --- | --- | --- | --- | --- |
-| buffer_stability | 70.3 deg worst (ff_cold), 12 values | at least 50 deg | `signoff run signoff/aarampcolumn.toml`, stability bench, four corners | schematic, bias lines from bench stand-ins |
-| input_noise | 231.1 uV rms (longest trip-to-trip time) | at most 400 uV rms | same run, noise bench at ss_hot | schematic, estimate from .noise |
+| convert_typical | 1.967 LSB | at most 3 LSB | convert bench at tt | schematic |
+| convert_corners | 4.25 LSB at ss_hot (tt 1.967, ss_cold 3.169, ff_cold 1.711) | at most 6 LSB | convert bench at four corners, k = 11 | schematic |
+| column_power | 23.27 uW | at most 50 uW | convert bench at tt, averaged over a row of the transient | schematic |
+| wakeup | 0.936 us at ss_cold (0.739 to 0.936) | at most 2 us (stretch 1 us) | wakeup bench at four corners | schematic |
+| standby (stretch) | 0.820 uA | at most 1 uA | standby bench at ff_cold and 85 C | schematic |
+| slope_ratio | 1.9941 at ff_cold (1.9941 to 1.9993) | 1.97 to 2.03 | ramp bench at four corners, trim code 4 | schematic |
+| slope_ratio_mismatch | 1.9913 to 2.0029 | 1.97 to 2.03 | ramp bench, 12 fixed-seed samples at each of four corners | schematic |
+| ramp_inl_fine | 0.0075 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (the row asks for the extracted core, not drawn yet) |
+| ramp_inl_coarse | 0.140 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (the row asks for the extracted core, not drawn yet) |
+| ramp_psrr | 58.7 dB at ff_cold (58.7 to 60.7) | at least 36 dB | psrr bench at four corners, each segment held | schematic (the row asks for the extracted core, not drawn yet) |
+| buffer_stability | 60.1 deg at ff_cold (60.1 to 89.8) | at least 50 deg | stability bench at four corners, buffer with auto-zero closed and open, reset driver | schematic |
+| input_noise | 250.2 uV rms | at most 400 uV rms | noise bench at ss_hot, longest trip-to-trip time | schematic, estimate from .noise |
+| select_overdrive (project row) | 0.602 V at ss_cold | at least 0.150 V | pixel_dc bench at four corners | schematic |
+| knee_agreement, dnl_fine, dnl_coarse | not built | | the Python model is later work | model |
+| logic_bench, logic_reset, flow_slack, flow_violations | not built | | later work | |
+
+The fault coarse_unit_on_fine_enable (one coarse unit wired to a fine enable) fails slope_ratio at every corner in the same run. The crossing run (`signoff run signoff/crossing.toml`, in CI) met all its rows at four crossings of supply and passives.
 
 ## Tools
 
-You need the SKY130A PDK under `PDK_ROOT`, ngspice, xschem, Icarus Verilog and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
+You need the SKY130A PDK under `PDK_ROOT`, ngspice 45, xschem, Icarus Verilog (for the logic that runs in ngspice through d_cosim), Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff` to judge every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
 
 ## Commands
 
-On a fresh machine, run the main job (one bench at the typical corner) with:
+On a fresh machine, run the main job, a conversion of three rows at tt that prints each level's code against its ideal code, with:
 
 ```
-make sim-stability CORNER=tt
+make sim-convert CORNER=tt
 ```
 
-Run the tests (script tests, then the whole sign-off) with:
+Run the tests (the script tests, the whole sign-off and the crossing run) with:
 
 ```
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, convert), `make signoff`, `make crossing` and `make knee`.
+
+## Documents
+
+The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, and the crossing run of supply and passives in `doc/crossing.md`.
