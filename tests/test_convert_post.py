@@ -1,13 +1,10 @@
 """Tests of the convert bench's post script."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "convert_post.py"
+from post_script import run_post
+
 PERIOD = 10e-9
 PHASE = 5.05e-9
 SUPPLY = 1.8
@@ -92,13 +89,7 @@ def write_run(folder, codes, steps=STEPS, kinds=KINDS, readout_pairs=20, knee_pi
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    return run_post("convert_post.py", folder)
 
 
 def exact_codes():

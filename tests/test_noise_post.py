@@ -1,13 +1,10 @@
 """Tests of the noise bench's CDS post script."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "noise_post.py"
+from post_script import run_post
+
 TOP = 1e8
 POINTS = 400_001
 
@@ -19,13 +16,7 @@ def write_sweeps(folder, cmp_density, col_density, gain):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    return run_post("noise_post.py", folder)
 
 
 def white_cds_uv(density_column, dt):
