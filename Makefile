@@ -4,14 +4,17 @@ CELLS := pixel column_load comparator ramp_core ramp_ctrl ramp_buffer bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 CONFIG := signoff/aarampcolumn.toml
+CORE_CONFIG := signoff/ramp_core.toml
 CROSSING := signoff/crossing.toml
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists layout picture clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
 
-all: netlists
+all: netlists layout
 
 LOGIC_SOURCES := benches/convert_logic.sv rtl/row_sequencer.sv rtl/column_counter.sv
 
@@ -25,6 +28,22 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST_DIR) $< >/dev/null
 	@test -s $@ || { echo "netlist of $* is missing"; exit 1; }
 
+layout: build/layout/ramp_core.gds
+
+# Draw ramp_core with the kit's device generators in Magic.
+build/layout/ramp_core.gds: layout/ramp_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "layout ramp_core"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp_core.tcl </dev/null >build/layout/ramp_core.log 2>&1 \
+		|| { cat build/layout/ramp_core.log; echo "layout: magic failed"; exit 1; }
+	@grep '^ramp_core:' build/layout/ramp_core.log
+	@test -s $@ || { tail -20 build/layout/ramp_core.log; echo "layout: $@ was not written"; exit 1; }
+
+# Render the layout picture that doc/ carries.
+picture: build/layout/ramp_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/ramp_core.gds doc/ramp_core_layout.png
+
 # Compile the convert bench's logic for d_cosim.
 build/logic/convert_logic: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
@@ -33,7 +52,7 @@ build/logic/convert_logic: $(LOGIC_SOURCES)
 
 # Print the knee pin to hold in benches/convert.sp, from the coarse-segment code
 # error of the convert bench's levels at k = 0 and tt.
-knee: netlists
+knee: netlists layout
 	signoff sim $(CONFIG) convert --corner tt --at knee=0
 	@awk '/^knee_error_lsb/ { value = $$NF } END { if (value == "") { print "knee: no knee_error_lsb in the run"; exit 1 } \
 		k = (value < 0) ? -int(-value + 0.5) : int(value + 0.5); \
@@ -41,11 +60,12 @@ knee: netlists
 		build/signoff/*.sim.convert/spec/convert/tt_knee*/post.log
 
 # Run one bench at one corner.
-sim-%: netlists
+sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # Run the crossings of supply and passives, and keep their table.
 crossing: netlists
@@ -53,10 +73,11 @@ crossing: netlists
 	signoff run $(CROSSING)
 	cp build/signoff/crossing/spec/table.md build/signoff/crossing/spec/values.csv build/crossing/
 
-# Run the script tests, then the whole sign-off and the crossings.
-test: netlists
+# Run the script tests, then the whole sign-off, the drawn core and the crossings.
+test: netlists layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 	$(MAKE) crossing
 
 clean:
