@@ -16,6 +16,7 @@ set switch_centre 61.96
 set vcas_bus {58.66 59.26}
 set ramp_bus {63.46 64.46}
 set dump_bus {65.26 66.26}
+set shield_bus {64.71 65.01}
 set ring_side {66.96 67.56}
 set edge 68.26
 set ring_top {45.0 45.6}
@@ -310,6 +311,15 @@ foreach side {-1 1} {
     via via1 [expr {$side * $vbn_exit}] [expr {$strap_bottom + 0.23}]
     side_rect $side m2 [expr {$vbn_exit - 0.3}] [lindex $vbn_trunk 0] [expr {$vbn_exit + 0.3}] [expr {$strap_bottom + 0.4}]
     via via2 [expr {$side * $vbn_exit}] $trunk_mid_vbn 0.4 0.6
+}
+
+# Shield the ramp bus from the dump bus, which carries the supply's ripple, with a vss line
+set shield_x [expr {([lindex $shield_bus 0] + [lindex $shield_bus 1]) / 2.0}]
+foreach side {-1 1} {
+    side_rect $side m2 [lindex $shield_bus 0] [expr {-$ring_mid}] [lindex $shield_bus 1] $ring_mid
+    foreach sign {1 -1} {
+        via via1 [expr {$side * $shield_x}] [expr {$sign * $ring_mid}]
+    }
 }
 
 # Horizontal trunks that join the two columns
