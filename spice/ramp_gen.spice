@@ -83,47 +83,6 @@ Xbuffer vdd vss ramp vramp vramp vbn vbp vcasn vcasp en_level ramp_buffer
 Cw_ramp ramp vss 30f
 * dump from the unit array to the dump switch
 Cw_dump dump vss 20f
-* each steering line from its inverter across the array
-Cw_fine_en0 fine_en0 vss 5f
-Cw_fine_en_b0 fine_en_b0 vss 5f
-Cw_fine_en1 fine_en1 vss 5f
-Cw_fine_en_b1 fine_en_b1 vss 5f
-Cw_fine_en2 fine_en2 vss 5f
-Cw_fine_en_b2 fine_en_b2 vss 5f
-Cw_fine_en3 fine_en3 vss 5f
-Cw_fine_en_b3 fine_en_b3 vss 5f
-Cw_fine_en4 fine_en4 vss 5f
-Cw_fine_en_b4 fine_en_b4 vss 5f
-Cw_fine_en5 fine_en5 vss 5f
-Cw_fine_en_b5 fine_en_b5 vss 5f
-Cw_fine_en6 fine_en6 vss 5f
-Cw_fine_en_b6 fine_en_b6 vss 5f
-Cw_fine_en7 fine_en7 vss 5f
-Cw_fine_en_b7 fine_en_b7 vss 5f
-Cw_coarse_en0 coarse_en0 vss 5f
-Cw_coarse_en_b0 coarse_en_b0 vss 5f
-Cw_coarse_en1 coarse_en1 vss 5f
-Cw_coarse_en_b1 coarse_en_b1 vss 5f
-Cw_coarse_en2 coarse_en2 vss 5f
-Cw_coarse_en_b2 coarse_en_b2 vss 5f
-Cw_coarse_en3 coarse_en3 vss 5f
-Cw_coarse_en_b3 coarse_en_b3 vss 5f
-Cw_coarse_en4 coarse_en4 vss 5f
-Cw_coarse_en_b4 coarse_en_b4 vss 5f
-Cw_coarse_en5 coarse_en5 vss 5f
-Cw_coarse_en_b5 coarse_en_b5 vss 5f
-Cw_coarse_en6 coarse_en6 vss 5f
-Cw_coarse_en_b6 coarse_en_b6 vss 5f
-Cw_coarse_en7 coarse_en7 vss 5f
-Cw_coarse_en_b7 coarse_en_b7 vss 5f
-Cw_trim_en0 trim_en0 vss 5f
-Cw_trim_en_b0 trim_en_b0 vss 5f
-Cw_trim_en1 trim_en1 vss 5f
-Cw_trim_en_b1 trim_en_b1 vss 5f
-Cw_trim_en2 trim_en2 vss 5f
-Cw_trim_en_b2 trim_en_b2 vss 5f
-Cw_fixed_en fixed_en vss 5f
-Cw_fixed_en_b fixed_en_b vss 5f
 * control lines to ramp_ctrl and the buffer
 Cw_swreset_level swreset_level vss 5f
 Cw_swreset_b swreset_b vss 5f
