@@ -68,7 +68,7 @@ signoff: netlists layout
 	signoff run $(CORE_CONFIG)
 
 # Run the crossings of supply and passives, and keep their table.
-crossing: netlists
+crossing: netlists layout
 	@mkdir -p build/crossing
 	signoff run $(CROSSING)
 	cp build/signoff/crossing/spec/table.md build/signoff/crossing/spec/values.csv build/crossing/

@@ -28,7 +28,7 @@ def main():
     view.zoom_fit()
 
     # Save a small picture of the whole cell
-    view.save_image(picture_path, 900, 1200)
+    view.save_image(picture_path, 680, 900)
     print(f"render: wrote {picture_path}")
     return 0
 

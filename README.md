@@ -30,7 +30,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset, nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
 | column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink, about 3 uA |
 | comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair with an lvt load, common-source second stage, Cp and Cr of 100 fF |
-| ramp_core | xschem | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
+| ramp_core | xschem, Magic Tcl | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
 | ramp_ctrl | xschem | vdd vss ramp ramp_sense dump voff swreset swreset_b swoffset swoffset_b en en_b fast_start_b vbn vcasn vbp vcasp | reset divider and filter, reset driver, SWRESET, SWOFFSET capacitor |
 | ramp_buffer | xschem | vdd vss in inn out vbn vbp vcasn vcasp en | lvt folded-cascode first stage, Miller second stage |
 | bias | xschem | vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff | mirrors the 1 uA reference into every line, holds the ramp master through standby, boosts the heavy lines at wake-up |
@@ -44,7 +44,7 @@ The output code is the signal value less the offset code plus a pedestal of 16, 
 
 ## Results
 
-The figures below come from the run `signoff run signoff/aarampcolumn.toml` of CI on the commit that carries this page, on the schematic netlists with estimated wire loads (no layout is extracted yet). Noise is an estimate from .noise. A row not yet built stands in `signoff/pending` with its reason.
+The figures below come from CI's run of `signoff run signoff/aarampcolumn.toml` before ramp_core was drawn, on the schematic netlists with estimated wire loads. The sign-off now simulates the extracted ramp_core, and its figures, with the ramp rows on the extracted core, are in `doc/ramp_core.md` until the next CI run. Noise is an estimate from .noise. A row not yet built stands in `signoff/pending` with its reason.
 
 | row | figure (worst) | limit | run and corners | view |
 | --- | --- | --- | --- | --- |
@@ -55,9 +55,9 @@ The figures below come from the run `signoff run signoff/aarampcolumn.toml` of C
 | standby (stretch) | 0.820 uA | at most 1 uA | standby bench at ff_cold and 85 C | schematic |
 | slope_ratio | 1.9941 at ff_cold (1.9941 to 1.9993) | 1.97 to 2.03 | ramp bench at four corners, trim code 4 | schematic |
 | slope_ratio_mismatch | 1.9913 to 2.0029 | 1.97 to 2.03 | ramp bench, 12 fixed-seed samples at each of four corners | schematic |
-| ramp_inl_fine | 0.0075 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (the row asks for the extracted core, not drawn yet) |
-| ramp_inl_coarse | 0.140 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (the row asks for the extracted core, not drawn yet) |
-| ramp_psrr | 58.7 dB at ff_cold (58.7 to 60.7) | at least 36 dB | psrr bench at four corners, each segment held | schematic (the row asks for the extracted core, not drawn yet) |
+| ramp_inl_fine | 0.0075 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (extracted core: see `doc/ramp_core.md`) |
+| ramp_inl_coarse | 0.140 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (extracted core: see `doc/ramp_core.md`) |
+| ramp_psrr | 58.7 dB at ff_cold (58.7 to 60.7) | at least 36 dB | psrr bench at four corners, each segment held | schematic (extracted core: see `doc/ramp_core.md`) |
 | buffer_stability | 60.1 deg at ff_cold (60.1 to 89.8) | at least 50 deg | stability bench at four corners, buffer with auto-zero closed and open, reset driver | schematic |
 | input_noise | 250.2 uV rms | at most 400 uV rms | noise bench at ss_hot, longest trip-to-trip time | schematic, estimate from .noise |
 | select_overdrive (project row) | 0.602 V at ss_cold | at least 0.150 V | pixel_dc bench at four corners | schematic |
@@ -68,7 +68,7 @@ The fault coarse_unit_on_fine_enable (one coarse unit wired to a fine enable) fa
 
 ## Tools
 
-You need the SKY130A PDK under `PDK_ROOT`, ngspice 45, xschem, Icarus Verilog (for the logic that runs in ngspice through d_cosim), Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff` to judge every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
+You need the SKY130A PDK under `PDK_ROOT`, ngspice 45, xschem, Magic with the kit's sky130A technology (for the ramp_core layout), KLayout's Python module under `PYTHON_EXE` (for the layout picture), Icarus Verilog (for the logic that runs in ngspice through d_cosim), Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff` to judge every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
 
 ## Commands
 
@@ -78,14 +78,14 @@ On a fresh machine, run the main job, a conversion of three rows at tt that prin
 make sim-convert CORNER=tt
 ```
 
-Run the tests (the script tests, the whole sign-off and the crossing run) with:
+Run the tests (the script tests, the whole sign-off, the drawn core's sign-off and the crossing run) with:
 
 ```
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, convert), `make signoff`, `make crossing` and `make knee`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, convert), `make signoff`, `make crossing` and `make knee`.
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, and the crossing run of supply and passives in `doc/crossing.md`.
+The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, and the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`.

@@ -82,6 +82,15 @@ The same run printed the ramp's range and the pixel's transfer:
 
 The buffered ramp ends at 0.712 V at ff_hot_low_supply, 8 mV under the 0.72 V that the architecture (section Ranges at the corners) gives as the lower end of the buffer's range, and the coarse-segment INL there is still 0.12 LSB.
 
+Once ramp_core was drawn, the crossing configuration simulates its extracted layout. The ramp bench was run again at each crossing on the extracted core (the other blocks still schematics), one corner at a time with `signoff sim signoff/crossing.toml ramp --corner CORNER --samples 0`, and every ramp row was met:
+
+| corner | slope ratio | fine INL | coarse INL | fine slope | ramp bottom |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold_mim_low | 1.9987 | 0.005 LSB | 0.065 LSB | 52.8 mV/us | 0.768 V |
+| ff_hot_low_supply | 1.9904 | 0.025 LSB | 0.151 LSB | 58.1 mV/us | 0.723 V |
+| ff_cold_mim_high | 1.9969 | 0.003 LSB | 0.124 LSB | 46.1 mV/us | 1.126 V |
+| ss_hot_mim_low | 1.9958 | 0.005 LSB | 0.237 LSB | 53.9 mV/us | 0.758 V |
+
 ## Column load from 0.20 V
 
 The architecture (section Ranges at the corners) asks the column load to work from a column of 0.20 V, and the design review checked it within 2% of its current there. It does not at any crossing:

@@ -14,6 +14,16 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | 52 nA leaked into the held units at ff and 85 C | The dump-switch pfet at L=0.15. | L=1, a few fA. |
 | The fine slope was 7% low | The offset capacitor and node parasitics add to the 10 pF plates. | The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt (50.3 mV/us). |
 
+## Ramp core layout
+
+| failure | cause | fix |
+| --- | --- | --- |
+| LVS refused the ramp_core schematic | The schematic held the ideal wire loads Cw_ramp and Cw_dump, which LVS cannot match. | Both are gone, and the extracted layout carries the real wiring. The steering-line loads that ramp_gen put across the array went too. |
+| 40 metal1 minimum-area errors (met1.6) | The steering pair's inner gate contacts are unused, and the generator leaves each at 0.067 um2. | Each is widened to 0.096 um2 of metal1. |
+| 80 LU.2 errors in Magic's full rules | The series stacks run 54 um out from the centre tap, so their far devices lay over 15 um from a tap. | Two tap columns in the gaps of every stack, 15.3 and 43.3 um from the axis, plus the ring. |
+| The ramp node carried 0.51 pF of extracted wiring, against a 60 fF estimate | Magic counts metal4 over each plate as 27 fF of coupling to the bottom plate, though the top plate screens it. | The top plates are contacted through a centre strip of a quarter of their width: 0.21 pF in all, and a fine slope of 49.5 mV/us at tt in the ramp bench. |
+| ramp_psrr fell from 60.0 to 53.7 dB at ss_hot on the first extracted core | The dump bus, which follows the supply, ran beside the ramp bus with 9.8 fF between them. | A vss metal2 line between the two buses leaves 3.8 fF: 56.0 dB. |
+
 ## Bias cell and pixel
 
 | failure | cause | fix |
