@@ -22,7 +22,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | 40 metal1 minimum-area errors (met1.6) | The steering pair's inner gate contacts are unused, and the generator leaves each at 0.067 um2. | Each is widened to 0.096 um2 of metal1. |
 | 80 LU.2 errors in Magic's full rules | The series stacks run 54 um out from the centre tap, so their far devices lay over 15 um from a tap. | Two tap columns in the gaps of every stack, 15.3 and 43.3 um from the axis, plus the ring. |
 | The ramp node carried 0.51 pF of extracted wiring, against a 60 fF estimate | Magic counts metal4 over each plate as 27 fF of coupling to the bottom plate, though the top plate screens it. | The top plates are contacted through a centre strip of a quarter of their width: 0.21 pF in all, and a fine slope of 49.5 mV/us at tt in the ramp bench. |
-| ramp_psrr fell from 60.0 to 53.7 dB at ss_hot on the first extracted core | The dump bus, which follows the supply, ran beside the ramp bus with 9.8 fF between them. | A vss metal2 line between the two buses leaves 3.8 fF: 56.0 dB. |
+| ramp_psrr at ss_hot fell from 60.0 dB on the schematic core to 53.7 dB on the first extracted core | The dump bus, which follows the supply, ran beside the ramp bus with 9.8 fF between them. | A vss metal2 line between the two buses leaves 3.8 fF: 56.0 dB. |
 
 ## Bias cell and pixel
 

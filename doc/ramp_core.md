@@ -48,7 +48,7 @@ Each column holds four fine and four coarse units, and the rows of each group ad
 
 ## Results
 
-Every figure below is on the extracted core. In the ramp and psrr benches the other blocks are still schematics.
+Every figure below is on the extracted core. In the benches of the models configuration the other blocks are still schematics. The convert bench has not been run on the extracted core yet, and the ramp bench's mismatch samples only at tt, before the vss line between the ramp and dump buses was added (12 samples, slope ratio 1.9929 to 1.9975).
 
 | figure | value | run |
 | --- | --- | --- |
@@ -61,11 +61,15 @@ Every figure below is on the extracted core. In the ramp and psrr benches the ot
 | core_inl at ss_cold | 0.008 LSB | same run |
 | core_inl at ff_cold | 0.262 LSB | same run |
 | core_inl at ff_hot | 0.107 LSB | same run |
-| slope_ratio at tt | 1.9966 | `signoff sim signoff/aarampcolumn.toml ramp --corner tt` |
+| slope_ratio at tt | 1.9966 | `signoff sim signoff/aarampcolumn.toml ramp --corner tt --samples 0` |
 | ramp_inl_fine at tt | 0.0038 LSB | same run |
 | ramp_inl_coarse at tt | 0.169 LSB | same run |
 | fine slope at tt | 49.5 mV/us | same run |
-| ramp_psrr at ss_hot | 56.0 dB (fine hold), 56.3 dB (coarse hold) | `signoff sim signoff/aarampcolumn.toml psrr --corner ss_hot` |
+| ramp_psrr at ss_hot | 56.0 dB (fine hold), 56.3 dB (coarse hold) | `signoff sim signoff/aarampcolumn.toml psrr --corner ss_hot --samples 0` |
+| ramp_psrr at ff_cold and ff_hot | 54.4 and 54.3 dB (worse hold) | `signoff sim signoff/aarampcolumn.toml psrr --corner ff_cold` (and ff_hot) |
+| slope_ratio, ramp_inl_coarse at ff_cold | 1.9922, 0.201 LSB | `signoff sim signoff/aarampcolumn.toml ramp --corner ff_cold --samples 0` |
+| wakeup at tt | 0.786 us | `signoff sim signoff/aarampcolumn.toml wakeup --corner tt --samples 0` |
+| standby at ff_cold and 85 C | 0.820 uA | `signoff sim signoff/aarampcolumn.toml standby --corner ff_cold --samples 0` |
 
 The core bench judges each segment against the line through its own end points. The coarse segment of the core alone bows by up to 0.29 LSB at tt (0.22 LSB on the schematic), because the unit current falls slightly as the ramp comes down. The ramp bench's best-fit figure of the same segment is 0.17 LSB.
 
