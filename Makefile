@@ -9,7 +9,7 @@ CORNER ?= tt
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists clean signoff test crossing knee column-drift $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
 
 all: netlists
 
@@ -43,6 +43,15 @@ knee: netlists
 # Run one bench at one corner.
 sim-%: netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Run the column drift deck at one corner. It is not a sign-off bench, so it
+# runs from a configuration of its own written under build/. AT=vdd=1.98
+# moves the supply off the corner.
+column-drift: netlists
+	@mkdir -p build/column_drift
+	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "column_drift"\ndeck = "benches/column_drift.sp"\n' \
+		> build/column_drift/column_drift.toml
+	signoff sim build/column_drift/column_drift.toml column_drift --corner $(CORNER) $(if $(AT),--at $(AT))
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -52,9 +52,10 @@ xtop vdd_column0 vdd_column1 vdd_column2 vdd_column3 vdd_shared vdd_logic vss ir
 + trim0 trim1 trim2 az sel0 rst0_b pd_p0_c0 pd_p0_c1 pd_p0_c2 pd_p0_c3
 + compare0 compare1 compare2 compare3 aarampcolumn
 
-* Second pixel row on each column line, its controls through kit cells
+* Second pixel row on each column line, its select through a kit cell and its
+* reset through the top level's row reset driver
 xinverter_sel1 sel1 vss vss vdd_logic vdd_logic pixel_row1_sel_b sky130_fd_sc_hd__inv_2
-xbuffer_rst1 rst1_b vss vss vdd_logic vdd_logic pixel_row1_rst_b sky130_fd_sc_hd__buf_2
+xreset_driver1 vdd_logic vss rst1_b pixel_row1_rst_b reset_driver
 Cw_pixel_row1_sel_b pixel_row1_sel_b vss 20f
 Cw_pixel_row1_rst_b pixel_row1_rst_b vss 20f
 xpixel_p1_c0 vdd_column0 vss pixel_row1_rst_b pixel_row1_sel_b xtop.xcolumn0.col pd_p1_c0 pixel

@@ -1,5 +1,19 @@
 * aarampcolumn top level
 
+* Pixel reset driver for one row
+* Release each row's reset through an RC of 25 to 50 ns, so that the reset
+* switch's channel charge drains to vdd while it still conducts. A kit cell's
+* 0.2 ns edge leaves half of it on the photodiode, which then sits up to 75 mV
+* over vdd and leaks back through the switch during the signal conversion.
+.subckt reset_driver vdd vss in out
+xbuffer in vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
+* About 80 kOhm
+XR_release drive out vss sky130_fd_pr__res_high_po_0p35 L=86 mult=1
+* About 0.3 pF, the line of a 64-column row again, so that the edge stays
+* within a factor of two from four columns to 64
+XC_release out vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+.ends reset_driver
+
 .subckt aarampcolumn vdd_column0 vdd_column1 vdd_column2 vdd_column3 vdd_shared vdd_logic vss iref
 + en fast_start swreset swoffset unit_en0 unit_en1 unit_en2 unit_en3 unit_en4 unit_en5 unit_en6 unit_en7 unit_en8 unit_en9 unit_en10 unit_en11 unit_en12 unit_en13 unit_en14 unit_en15
 + trim0 trim1 trim2 az sel rst_b pd0 pd1 pd2 pd3 compare0 compare1 compare2 compare3
@@ -18,7 +32,7 @@ xbuffer_az az vss vss vdd_logic vdd_logic column_az sky130_fd_sc_hd__buf_2
 xinverter_az az vss vss vdd_logic vdd_logic column_az_b sky130_fd_sc_hd__inv_2
 * Invert the row select, since the pixel's select device is a pfet
 xinverter_sel sel vss vss vdd_logic vdd_logic column_sel_b sky130_fd_sc_hd__inv_2
-xbuffer_rst rst_b vss vss vdd_logic vdd_logic column_rst_b sky130_fd_sc_hd__buf_2
+xreset_driver vdd_logic vss rst_b column_rst_b reset_driver
 
 * Estimate each control line as 20 fF of metal across four columns
 Cw_column_az column_az vss 20f

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {3T pixel, delta-reset sampling} 0 -200 0 0 0.4 0.4 {}
-T {reset: pfet_01v8 W=0.42 L=0.15, minimum size; a PMOS resets pd fully to VDD with no threshold drop in the 16-clock reset, and a small device adds little pd capacitance} 260 -120 0 0 0.2 0.2 {}
+T {reset: pfet_01v8 W=0.42 L=0.5; a PMOS resets pd fully to VDD with no threshold drop in the 16-clock reset. L=0.5 because L=0.15 leaks 12 mV/us out of a mid-scale pd at ff_hot; L=0.5 holds it at 23 mV/ms, near the 20 mV/ms of its drain junction, while L=1 gains little more and puts twice the channel charge on pd at release (see the row reset driver)} 260 -120 0 0 0.2 0.2 {}
 T {follower: nfet_01v8_lvt W=1 L=0.5, source on col; lvt keeps the column reset near 0.8 V at 1.62 V ss_cold; its 0.5 um2 gate is a compromise between flicker and the channel charge that a select edge moves onto pd} 560 -120 0 0 0.2 0.2 {}
 T {select: pfet_01v8 W=1 L=0.5 between vdd and the follower's drain, on while sel_b is low; its gate swings the whole supply with its source at vdd, so it keeps 0.60 V of overdrive at the reset level at ss_cold, where the source-side select of the first cut kept 20 mV; L=0.5 rather than 0.15 because a deselected L=0.15 select leaks into the column through its follower (2 mV a row at ff and 85 C), and its 3 uA drop of 40 mV comes off the follower's drain, not the column} 560 120 0 0 0.2 0.2 {}
 T {Cw_pd: wire estimate of the pd node (follower gate to reset drain and photodiode)} 0 220 0 0 0.2 0.2 {}
@@ -16,7 +16,7 @@ C {ipin.sym} 20 -100 0 0 {name=p3 lab=rst_b}
 C {ipin.sym} 20 -70 0 0 {name=p4 lab=sel_b}
 C {iopin.sym} 20 -40 0 0 {name=p5 lab=col}
 C {iopin.sym} 20 -10 0 0 {name=p6 lab=pd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=M_reset L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=M_reset L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -40 0 0 {name=l2 lab=rst_b}
 C {lab_pin.sym} 220 -10 0 0 {name=l3 lab=pd}

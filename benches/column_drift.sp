@@ -1,0 +1,142 @@
+Column drift over a signal conversion
+
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/aarampcolumn.spice
+
+* Row clocks, as in the row sequencer
+.param period = 10n
+.param select_end = 48
+.param zero_end = 80
+.param release_end = 84
+.param reset_start = 236
+.param reset_end = 252
+.param signal_lead_end = 292
+.param row_clocks = 1060
+.param edge = 100p
+.csparam supply = {vdd}
+.csparam clock_period = {period}
+.csparam first_count = {signal_lead_end}
+.csparam last_count = {row_clocks - 1}
+
+* Supplies, each column on its own as in the top level
+Vdd_column0 vdd_column0 0 {vdd}
+Vdd_column1 vdd_column1 0 {vdd}
+Vdd_shared vdd_shared 0 {vdd}
+Vdd_logic vdd_logic 0 {vdd}
+Vss vss 0 0
+Iref vdd_shared iref 1u
+
+* Bias cell, awake
+Ven en 0 {vdd}
+Vfast_start fast_start 0 0
+Xbias vdd_shared vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+
+* Row controls from the bench through 50 Ohm into kit cells
+Vselect select_source 0 {vdd}
+Rselect select_source select 50
+Vauto_zero auto_zero_source 0 pwl(0 0
++ {select_end*period} 0 {select_end*period + edge} {vdd}
++ {zero_end*period} {vdd} {zero_end*period + edge} 0)
+Rauto_zero auto_zero_source auto_zero 50
+Vreset reset_source 0 pwl(0 {vdd}
++ {reset_start*period} {vdd} {reset_start*period + edge} 0
++ {reset_end*period} 0 {reset_end*period + edge} {vdd})
+Rreset reset_source reset_b 50
+xinverter_sel select vss vss vdd_logic vdd_logic sel_b sky130_fd_sc_hd__inv_2
+xreset_driver vdd_logic vss reset_b rst_b reset_driver
+xbuffer_az auto_zero vss vss vdd_logic vdd_logic az sky130_fd_sc_hd__buf_2
+xinverter_az auto_zero vss vss vdd_logic vdd_logic az_b sky130_fd_sc_hd__inv_2
+Cw_sel_b sel_b vss 20f
+Cw_rst_b rst_b vss 20f
+Cw_az az vss 20f
+Cw_az_b az_b vss 20f
+
+* Hold the ramp at the reset level, and lift it 20 mV after auto-zero, as the
+* offset plate does in the lead, so that no comparator trips in the run
+Vramp ramp_source 0 pwl(0 {0.8*vdd}
++ {release_end*period} {0.8*vdd} {release_end*period + 10n} {0.8*vdd + 0.02})
+Rramp ramp_source vramp 100
+
+* Two columns, one dark and one that integrated to mid-scale before the row
+Xcolumn0 vdd_column0 vss rst_b sel_b pd0 vramp az az_b cmp0 vbn vcasn column
+Xcolumn1 vdd_column1 vss rst_b sel_b pd1 vramp az az_b cmp1 vbn vcasn column
+XCpd0 pd0 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
+XCpd1 pd1 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
+.ic v(pd0)={vdd} v(pd1)={vdd - 0.25}
+xbuffer_cmp0 cmp0 vss vss vdd_logic vdd_logic compare0 sky130_fd_sc_hd__buf_1
+xbuffer_cmp1 cmp1 vss vss vdd_logic vdd_logic compare1 sky130_fd_sc_hd__buf_1
+
+* Column-line load of the other rows: one pixel held deselected and in reset,
+* and the follower sources of 60 more rows at about 3 fF each (estimate)
+xpixel_idle0 vdd_column0 vss vss vdd_column0 xcolumn0.col pd_idle0 pixel
+xpixel_idle1 vdd_column1 vss vss vdd_column1 xcolumn1.col pd_idle1 pixel
+Cw_rows0 xcolumn0.col vss 180f
+Cw_rows1 xcolumn1.col vss 180f
+
+* Gate load of 62 further columns on the bias lines: column load, comparator
+* tail and second-stage sink on vbn (22 um at L=2 each), load cascode on vcasn
+XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1364 nf=682 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_vcasn_load vss vcasn vss vss sky130_fd_pr__nfet_01v8 L=1 W=62 nf=62 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+
+.control
+set num_threads=1
+save xcolumn0.col xcolumn1.col pd0 pd1 vbn vcasn rst_b vdd_column0
+
+* Run one row
+echo "column_drift: one row of 1060 clocks at $&supply V"
+tran 1n 10.6u 0 2n
+
+* Time the reset release on the row line
+let low = 0.1*supply
+let high = 0.9*supply
+let t_low = -1
+let t_high = -1
+meas tran t_low when v(rst_b)=$&low rise=1
+meas tran t_high when v(rst_b)=$&high rise=1
+if t_low lt 0 or t_high lt 0
+  echo "column_drift: the reset was never released"
+  quit 1
+end
+let release_ns = (t_high - t_low)*1e9
+echo "reset_release_ns = $&release_ns"
+
+* Probe each line at the first and last count of the signal conversion
+let t_first = first_count*clock_period + clock_period/2
+let t_last = last_count*clock_period + clock_period/2
+let lsb = 0.5m
+let column_drift_lsb = -1
+foreach node xcolumn0.col xcolumn1.col pd0 pd1 vbn vcasn
+  let first = -1
+  let last = -1
+  meas tran first find v($node) at=$&t_first
+  meas tran last find v($node) at=$&t_last
+  if first lt 0 or last lt 0
+    echo "column_drift: $node could not be probed"
+    quit 1
+  end
+  let moved = (last - first)*1e3
+  echo "column_drift: $node moved $&moved mV over the conversion, from $&first V"
+end
+
+* Keep the largest column drift
+foreach node xcolumn0.col xcolumn1.col
+  let first = -1
+  let last = -1
+  meas tran first find v($node) at=$&t_first
+  meas tran last find v($node) at=$&t_last
+  let drift = abs(last - first)/lsb
+  if drift gt column_drift_lsb
+    let column_drift_lsb = drift
+  end
+end
+
+* Give each photodiode's height over vdd at the first count
+foreach node pd0 pd1
+  let photodiode = -1
+  meas tran photodiode find v($node) at=$&t_first
+  let lift = (photodiode - supply)*1e3
+  echo "photodiode_lift_mv = $&lift"
+end
+echo "column_drift_lsb = $&column_drift_lsb"
+.endc
+.end

@@ -27,7 +27,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 
 | cell | view | ports | function |
 | --- | --- | --- | --- |
-| pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset, nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
+| pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset (L=0.5, so that it holds the photodiode when fast and hot), nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
 | column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink, about 3 uA |
 | comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair with an lvt load, common-source second stage, Cp and Cr of 100 fF |
 | ramp_core | xschem | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
@@ -37,6 +37,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | column | SPICE | vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn | pixel, load and comparator with the column-line wire |
 | ramp_gen | SPICE | vdd vss vramp unit_en0..15 trim0..2 swreset swoffset en fast_start, bias lines | ramp_core, ramp_ctrl, ramp_buffer and the kit cells that bring each digital input in |
 | aarampcolumn | SPICE | per-block supplies, iref, row controls, pd0..3, compare0..3 | bias, ramp_gen and four columns with their kit-cell drivers, as the convert bench uses them |
+| reset_driver | SPICE | vdd vss in out | the row's pixel reset driver: a kit buffer that releases the row line through about 80 kOhm into 0.3 pF, so that each reset switch's channel charge drains to VDD |
 | row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
 
@@ -61,6 +62,7 @@ The figures below come from the run `signoff run signoff/aarampcolumn.toml` of C
 | buffer_stability | 60.1 deg at ff_cold (60.1 to 89.8) | at least 50 deg | stability bench at four corners, buffer with auto-zero closed and open, reset driver | schematic |
 | input_noise | 250.2 uV rms | at most 400 uV rms | noise bench at ss_hot, longest trip-to-trip time | schematic, estimate from .noise |
 | select_overdrive (project row) | 0.602 V at ss_cold | at least 0.150 V | pixel_dc bench at four corners | schematic |
+| pixel_hold (project row) | 23 mV/ms at ff_hot (15.5 at ss_hot, 0.1 at tt and ss_cold, 0 at ff_cold) | at most 100 mV/ms | `signoff sim` of the pixel_hold bench at five corners, not yet a CI run | schematic |
 | knee_agreement, dnl_fine, dnl_coarse | not built | | the Python model is later work | model |
 | logic_bench, logic_reset, flow_slack, flow_violations | not built | | later work | |
 
@@ -84,7 +86,9 @@ Run the tests (the script tests, the whole sign-off and the crossing run) with:
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, convert), `make signoff`, `make crossing` and `make knee`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, convert), `make signoff`, `make crossing` and `make knee`.
+
+The column drift deck, `benches/column_drift.sp`, is not a sign-off bench. It runs one row of the bias cell and two columns with the ramp held, and prints the largest drift of a column line between the first and last count of the signal conversion in LSB. Run it at one corner with `make column-drift CORNER=corner`, and add `AT=vdd=1.98` to move the supply.
 
 ## Documents
 

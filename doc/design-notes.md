@@ -26,6 +26,11 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | vbn fell 4% when the boost let go | The boost diodes take channel charge from the line. | MIMs driven by the boost signals put the charge back. |
 | A deselected L=0.15 pixel select leaked 2 mV a row into the column at ff and 85 C | Subthreshold leakage of a short select. | The drain-side pfet_01v8 select is W=1 L=0.5 (under 1 uV). |
 | At wake-up the 64 comparators flipped together and pushed vbn up 25 mV | Their inputs float while the ramp comes up, and their second-stage sinks share vbn. | Auto-zero is held closed from enable until the end of the first row's auto-zero phase. |
+| A mid-scale photodiode rose 12 mV/us at ff_hot, and bright columns moved 37 mV between auto-zero and the signal conversion | Subthreshold leakage of the reset pfet_01v8 at L=0.15. | The reset is W=0.42 L=0.5: 23 mV/ms at ff_hot in the pixel_hold bench on the schematic (L=0.35 gives 72, L=1 gives 20, the drain junction's floor). |
+| The hold bench read 10.7 mV/ms at ss_cold, where the reset switch leaks nothing | ngspice puts its gmin of 1 pS across every junction, 0.2 pA from the photodiode. | The hold bench sets gmin to 1 fS; ss_cold then reads 0.1 mV/ms. |
+| Every column line fell together during the signal conversion: 2.9 mV at ss_hot, 4.1 mV at ss, 1.98 V, 85 C, 15.4 mV at ff_hot, 0.75 mV at tt (column_drift deck on the schematic, L=0.15, reset line driven by a kit buffer) | The kit cell's sharp release left half of the reset switch's channel charge and its overlap charge on the photodiode, 15 to 20 mV over VDD at the first count, and it leaked back through the switch, faster when hot. vbn and vcasn moved less than 5 uV over the conversion. | The row reset driver releases through about 80 kOhm of res_high_po into 0.3 pF of MIM (10 to 90% in 47 to 80 ns), so the channel charge drains to VDD while the switch still conducts. The drift is 0.12 LSB at ff_hot and 0.05 LSB at ss_hot. |
+| With the L=0.5 reset and a sharp release the photodiode sat 75 mV over VDD at ff_hot and the column fell 0.61 mV (1.2 LSB) | Three times the channel charge of L=0.15 on the same photodiode. | The gentle release above (lift 12 mV). At L=1 even the gentle release leaves 28 mV and 0.29 LSB, so L stays at 0.5. |
+| Releasing the reset 8 clocks earlier in its phase did not help (0.64 mV at ff_hot with L=0.5) | The lift decays too slowly for 80 ns to matter. | Not used; the timing of the row sequencer is unchanged. |
 
 ## Row logic and the convert bench
 
