@@ -74,9 +74,9 @@ Cw_rows0 xcolumn0.col vss 180f
 Cw_rows1 xcolumn1.col vss 180f
 
 * Gate load of 62 further columns on the bias lines: column load, comparator
-* tail and second-stage sink on vbn (22 um at L=2 each), load cascode on vcasn
-XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1364 nf=682 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM_vcasn_load vss vcasn vss vss sky130_fd_pr__nfet_01v8 L=1 W=62 nf=62 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* tail and second-stage sink on vbn (40 um at L=2 each), load cascode on vcasn
+XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2480 nf=1240 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_vcasn_load vss vcasn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=186 nf=62 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 .control
 set num_threads=1

@@ -134,9 +134,9 @@ xinverter_load_az az vss vss vdd_logic vdd_logic load_az_b sky130_fd_sc_hd__inv_
 Cw_vramp_bus xtop.vramp vss 600f
 
 * Gate load of 60 further columns on the bias lines: column load, comparator
-* tail and second-stage sink on vbn (22 um at L=2 each), load cascode on vcasn
-XM_vbn_load vss xtop.vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1320 nf=660 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM_vcasn_load vss xtop.vcasn vss vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* tail and second-stage sink on vbn (40 um at L=2 each), load cascode on vcasn
+XM_vbn_load vss xtop.vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2400 nf=1200 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_vcasn_load vss xtop.vcasn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=180 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * Clock, reset and enable with 100 ps edges through 50 Ohm
 Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)

@@ -60,6 +60,7 @@ end
 set overdrive_text = "$&overdrive"
 set column_reset_text = "$&column_reset"
 set follower_margin_text = "$&follower_margin"
+set load_reset_text = "$&load_reset_ua"
 set failed_text = "$&failed"
 
 * Sweep pd from vdd to 0 in 5 mV steps
@@ -90,7 +91,7 @@ end
 let gain_mid = (column[50] - column[70])/(pd_level[50] - pd_level[70])
 let column_mid = column[60]
 
-* Load current at a column of 0.20 V against 0.5 V
+* Load current at a column of 0.20 V, against 0.5 V and the reset level
 let load_low = -1
 meas dc load_low find i(vground_load) when v(col)=0.2
 let load_high = -1
@@ -100,12 +101,13 @@ if load_low <= 0 or load_high <= 0
   let failed = failed + 1
 end
 
-* Find the lowest column at which the load holds 98% of its current at 0.5 V
-let target = 0.98*load_high
+* Find the lowest column at which the load holds 98% of its current at the reset level
+let load_reset = $load_reset_text*1e-6
+let target = 0.98*load_reset
 let load_floor = -1
 meas dc load_floor find v(col) when i(vground_load)=$&target
 if load_floor <= 0
-  echo "pixel_dc: the load current never fell 2% below its value at 0.5 V"
+  echo "pixel_dc: the load current never fell 2% below its value at the reset level"
   let failed = failed + 1
 end
 let bottom = vecmin(column)
@@ -116,6 +118,7 @@ if failed > 0
   quit 1
 end
 let load_ratio = load_low/load_high
+let load_error_pct = abs(load_low - load_reset)/load_reset*100
 let load_low_ua = load_low*1e6
 let load_high_ua = load_high*1e6
 echo "select_overdrive_v = $overdrive_text"
@@ -124,9 +127,11 @@ echo "follower_margin_v = $follower_margin_text"
 echo "gain_reset = $&gain_reset"
 echo "gain_reset_least = $&gain_reset_least"
 echo "gain_mid = $&gain_mid"
+echo "load_reset_current_ua = $load_reset_text"
 echo "load_current_ua = $&load_high_ua"
 echo "load_current_low_ua = $&load_low_ua"
 echo "load_current_ratio = $&load_ratio"
 echo "load_floor_v = $&load_floor"
+echo "load_current_error_pct = $&load_error_pct"
 .endc
 .end

@@ -28,7 +28,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | cell | view | ports | function |
 | --- | --- | --- | --- |
 | pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset (L=0.5, so that it holds the photodiode when fast and hot), nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
-| column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink, about 3 uA |
+| column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink of two stacked devices, about 3 uA, within 2% down to a column of 0.20 V |
 | comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair with an lvt load, common-source second stage, Cp and Cr of 100 fF |
 | ramp_core | xschem | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
 | ramp_ctrl | xschem | vdd vss ramp ramp_sense dump voff swreset swreset_b swoffset swoffset_b en en_b fast_start_b vbn vcasn vbp vcasp | reset divider and filter, reset driver, SWRESET, SWOFFSET capacitor |
@@ -62,6 +62,7 @@ The figures below come from the run `signoff run signoff/aarampcolumn.toml` of C
 | buffer_stability | 60.1 deg at ff_cold (60.1 to 89.8) | at least 50 deg | stability bench at four corners, buffer with auto-zero closed and open, reset driver | schematic |
 | input_noise | 250.2 uV rms | at most 400 uV rms | noise bench at ss_hot, longest trip-to-trip time | schematic, estimate from .noise |
 | select_overdrive (project row) | 0.602 V at ss_cold | at least 0.150 V | pixel_dc bench at four corners | schematic |
+| load_floor (project row) | 1.32% at ss_hot (0.47 to 1.32% at five corners and four crossings) | at most 2% | `signoff sim` of the pixel_dc bench at five corners and four crossings, not yet a CI run | schematic |
 | pixel_hold (project row) | 23 mV/ms at ff_hot (15.5 at ss_hot, 0.1 at tt and ss_cold, 0 at ff_cold) | at most 100 mV/ms | `signoff sim` of the pixel_hold bench at five corners, not yet a CI run | schematic |
 | knee_agreement, dnl_fine, dnl_coarse | not built | | the Python model is later work | model |
 | logic_bench, logic_reset, flow_slack, flow_violations | not built | | later work | |

@@ -23,10 +23,11 @@ The crossing run takes each block's shortest bench once to the crossings that th
 | stability | `benches/stability.sp` | crossing_buffer_stability | at least 50 deg |
 | wakeup | `benches/wakeup.sp` | crossing_wakeup | at most 2 us |
 | pixel_dc | `benches/pixel_dc.sp` | crossing_select_overdrive | at least 0.150 V |
+| pixel_dc | `benches/pixel_dc.sp` | load_floor | at most 2% |
 
-The first five rows copy the specification's limits for slope_ratio, ramp_inl_fine, ramp_inl_coarse, buffer_stability and wakeup. The select overdrive row comes from finding F2 of the design review, section Review of the first cut.
+The first five rows copy the specification's limits for slope_ratio, ramp_inl_fine, ramp_inl_coarse, buffer_stability and wakeup. The select overdrive row comes from finding F2 of the design review, section Review of the first cut, and the load_floor row from finding W6, section Review of the whole circuit.
 
-The pixel_dc bench sweeps the photodiode node of a selected pixel from VDD to 0 V in 5 mV steps. The column runs through the real column load, biased from the bias cell with the bench 1 uA reference, and a second, deselected pixel sits on the same column at its reset level. The bench prints the select's overdrive and the column level with the pixel at its reset level, the gain from photodiode to column over the first 100 mV below reset and from 0.25 V to 0.35 V below reset, and the column load's current at a column of 0.20 V against its current at 0.5 V. It fails when any of these cannot be measured.
+The pixel_dc bench sweeps the photodiode node of a selected pixel from VDD to 0 V in 5 mV steps. The column runs through the real column load, biased from the bias cell with the bench 1 uA reference, and a second, deselected pixel sits on the same column at its reset level. The bench prints the select's overdrive and the column level with the pixel at its reset level, the gain from photodiode to column over the first 100 mV below reset and from 0.25 V to 0.35 V below reset, and the column load's current at a column of 0.20 V against its current with the pixel at its reset level (load_current_error_pct, the size of that change in percent). It fails when any of these cannot be measured.
 
 ## Running it
 
@@ -84,13 +85,13 @@ The buffered ramp ends at 0.712 V at ff_hot_low_supply, 8 mV under the 0.72 V th
 
 ## Column load from 0.20 V
 
-The architecture (section Ranges at the corners) asks the column load to work from a column of 0.20 V, and the design review checked it within 2% of its current there. It does not at any crossing:
+The architecture (section Ranges at the corners) asks the column load to work from a column of 0.20 V. The first-cut load, a W=1 L=1 cascode on a W=6 L=2 sink, left its 2% band at a column of 0.21 to 0.26 V. The load now stacks two W=12 L=2 sinks under a W=3 L=0.5 cascode, with vcasn unchanged, and the load_floor row holds its current at a column of 0.20 V within 2% of its current at the reset level. The figures below come from the schematic, by `signoff sim signoff/crossing.toml pixel_dc --corner CORNER` at each crossing, and not yet from a CI run:
 
-| corner | load current at 0.5 V | at 0.20 V | ratio | lowest column within 2% | lowest column in use |
-| --- | --- | --- | --- | --- | --- |
-| ss_cold_mim_low | 2.694 uA | 2.624 uA | 0.974 | 0.212 V | about 0.28 V |
-| ff_hot_low_supply | 2.729 uA | 2.565 uA | 0.940 | 0.259 V | about 0.33 V |
-| ff_cold_mim_high | 2.635 uA | 2.570 uA | 0.975 | 0.211 V | about 0.74 V |
-| ss_hot_mim_low | 2.810 uA | 2.631 uA | 0.936 | 0.263 V | about 0.31 V |
+| corner | load current at the reset level | at 0.20 V | change | lowest column within 2% |
+| --- | --- | --- | --- | --- |
+| ss_cold_mim_low | 2.741 uA | 2.727 uA | 0.51% | 0.143 V |
+| ff_hot_low_supply | 2.737 uA | 2.706 uA | 1.14% | 0.175 V |
+| ff_cold_mim_high | 2.695 uA | 2.683 uA | 0.47% | 0.141 V |
+| ss_hot_mim_low | 2.798 uA | 2.761 uA | 1.32% | 0.179 V |
 
-The lowest column in use is the column reset less the ramp's swing, the level at which a full-scale pixel trips at the end of the ramp. At every crossing it stays above the level at which the load leaves the 2% band, because the drain-side select raised the column reset above the 0.80 V budgeted in finding R9 of the design review. The load is not changed by this run, and the 0.20 V case stays listed here as missed.
+The lowest column in use, the column reset less the ramp's swing, stays near 0.28 V or above at every crossing, so the load keeps its current over the whole conversion range.
