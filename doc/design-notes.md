@@ -26,7 +26,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | vbn fell 4% when the boost let go | The boost diodes take channel charge from the line. | MIMs driven by the boost signals put the charge back. |
 | A deselected L=0.15 pixel select leaked 2 mV a row into the column at ff and 85 C | Subthreshold leakage of a short select. | The drain-side pfet_01v8 select is W=1 L=0.5 (under 1 uV). |
 | At wake-up the 64 comparators flipped together and pushed vbn up 25 mV | Their inputs float while the ramp comes up, and their second-stage sinks share vbn. | Auto-zero is held closed from enable until the end of the first row's auto-zero phase. |
-| A mid-scale photodiode rose 12 mV/us at ff_hot, and bright columns moved 37 mV between auto-zero and the signal conversion | Subthreshold leakage of the reset pfet_01v8 at L=0.15. | The reset is W=0.42 L=0.5: 23 mV/ms at ff_hot in the pixel_hold bench on the schematic (L=0.35 gives 72, L=1 gives 20, the drain junction's floor). |
+| A mid-scale photodiode rose 12 mV/us at ff_hot, and bright columns moved 37 mV between auto-zero and the signal conversion | Subthreshold leakage of the reset pfet_01v8 at L=0.15. | The reset is W=0.42 L=0.5: 23 mV/ms at ff_hot in the pixel_hold bench on the schematic (L=0.35 gives 72, L=1 gives 20, the drain junction's floor). With the gentle release below, the convert bench at ff_hot gives 2.88 LSB of code error on the schematic. |
 | The hold bench read 10.7 mV/ms at ss_cold, where the reset switch leaks nothing | ngspice puts its gmin of 1 pS across every junction, 0.2 pA from the photodiode. | The hold bench sets gmin to 1 fS; ss_cold then reads 0.1 mV/ms. |
 | Every column line fell together during the signal conversion: 2.9 mV at ss_hot, 4.1 mV at ss, 1.98 V, 85 C, 15.4 mV at ff_hot, 0.75 mV at tt (column_drift deck on the schematic, L=0.15, reset line driven by a kit buffer) | The kit cell's sharp release left half of the reset switch's channel charge and its overlap charge on the photodiode, 15 to 20 mV over VDD at the first count, and it leaked back through the switch, faster when hot. vbn and vcasn moved less than 5 uV over the conversion. | The row reset driver releases through about 80 kOhm of res_high_po into 0.3 pF of MIM (10 to 90% in 47 to 80 ns), so the channel charge drains to VDD while the switch still conducts. The drift is 0.12 LSB at ff_hot and 0.05 LSB at ss_hot. |
 | With the L=0.5 reset and a sharp release the photodiode sat 75 mV over VDD at ff_hot and the column fell 0.61 mV (1.2 LSB) | Three times the channel charge of L=0.15 on the same photodiode. | The gentle release above (lift 12 mV). At L=1 even the gentle release leaves 28 mV and 0.29 LSB, so L stays at 0.5. |
@@ -34,7 +34,8 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | The column load left its 2% band at a column of 0.21 to 0.26 V; at 0.20 V its current was 2.9 to 6.8% under its value at the reset level (ss_hot and ff_hot worst) | The W=1 L=1 cascode sat in strong inversion, so at a column of 0.20 V it entered triode and took the sink's drain from 0.15 V down to 0.11 V, where the W=6 L=2 sink loses current steeply. vcasn is shared and stays as it is. | First attempt, a wider cascode on the same sink (next row). |
 | With the best wider cascode, W=3 L=0.5 of W=2 to 8 and L=0.5 to 1, the load was still 2.0% low at a column of 0.20 V at ss_hot (W=4 L=0.5 2.05%, W=8 L=1 2.25%) | The single W=6 L=2 sink loses 2.0% of its current between a drain of 0.3 V and 0.2 V on its own. | Second attempt: the sink is two W=12 L=2 nf=6 in series, six stacks of two reference fingers, which copy the reference as before but lose 1.2% over the same drain range, under the W=3 L=0.5 cascode. pixel_dc on the schematic gives 0.47 to 1.32% at the five corners and the four crossings (ss_hot worst), against the limit of 2%. The sink's gate area on vbn grows from 12 to 48 um2 a column. |
 | Wake-up rose from 0.94 to 1.15 us at ss_cold (1.17 us at tt, 1.20 us at ss_hot in the wakeup bench on the schematic), over the 1 us stretch goal, while the 2 us limit holds | The stacked sink puts 48 um2 of gate a column on vbn instead of 12, so vbn settles later at wake-up, and the probe comparator, whose tail and sink sit on vbn, took 1.15 us to settle against 0.71 us. | Open. A bias line of the column loads' own needs its fast start sized for that gate. |
-| With the pixel mended, the convert bench at ss_hot (schematic) still showed every column line rising together: 0.4 mV over the first 0.4 us of the signal conversion, 0.15 mV more at each of the first two trips, and 0.45 to 0.55 mV (about 1 LSB) at the last count | vbn, which the column loads share with the comparator tails and second-stage sinks, recovers from the comparators' swing at the signal lead and dips at each trip (finding W1 of the design review, section Review of the whole circuit). The column_drift deck, whose ramp is held so that nothing trips, sees vbn and vcasn move less than 5 uV; with a running ramp and two columns, vbn dips 0.2 to 0.3 mV at the trips. | Open, for the bias distribution: the column loads and the comparators on separate lines. |
+| With the pixel mended, the convert bench at ss_hot (schematic) still showed every column line rising together: 0.15 to 0.26 mV over the first 0.4 us of the signal conversion, near 0.5 mV at 0.7 us after the first trips, and 0.28 to 0.45 mV (0.6 to 0.9 LSB) at the last count, where the first cut fell 2.35 to 2.46 mV | vbn, which the column loads share with the comparator tails and second-stage sinks, recovers from the comparators' swing at the signal lead and dips at each trip (finding W1 of the design review, section Review of the whole circuit). The column_drift deck, whose ramp is held so that nothing trips, sees vbn and vcasn move less than 5 uV; with a running ramp and two columns, vbn dips 0.2 to 0.3 mV at the trips. | Open, for the bias distribution: the column loads and the comparators on separate lines. |
+| The first row after wake-up read a dark step of 3.9 to 6.9 mV (convert bench at ss_hot, ff_hot and tt, schematic), where later rows read under 1 mV | The pre-read reset in the bench's logic wrapper is released 0.46 us after enable, while vbn still wakes. The column then falls about 40 mV as the load current settles and takes the photodiode 5 mV down through the follower's gate (a short deck at tt), and the L=0.5 reset holds that offset until the row reads it. | Open, with the pre-read of the product's row logic: release it after the bias lines settle, late in the wake-up count. |
 
 ## Row logic and the convert bench
 
