@@ -2,10 +2,11 @@
 
 * Pixel reset driver for one row
 * Release each row's reset through an RC of about 25 ns (10 to 90% in 47 to
-* 80 ns over the corners with four columns, about twice that with 64), so that
-* the reset switch's channel charge drains to vdd while it still conducts. A kit cell's
-* 0.2 ns edge leaves half of it on the photodiode, which then sits up to 75 mV
-* over vdd and leaks back through the switch during the signal conversion.
+* 80 ns over the corners with four columns, about twice that with 64), so
+* that the reset switch's channel charge drains to vdd while it still
+* conducts. A kit cell's 0.2 ns edge leaves half of it on the photodiode,
+* which then sits up to 75 mV over vdd and leaks back through the switch
+* during the signal conversion.
 .subckt reset_driver vdd vss in out
 xbuffer in vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
 * About 80 kOhm
