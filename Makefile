@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists layout picture clean signoff test crossing knee column-drift $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
 
 all: netlists layout
 
@@ -62,6 +62,15 @@ knee: netlists layout
 # Run one bench at one corner.
 sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Run the column drift deck at one corner. It is not a sign-off bench, so it
+# runs from a configuration of its own written under build/. AT=vdd=1.98
+# moves the supply off the corner.
+column-drift: netlists layout
+	@mkdir -p build/column_drift
+	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "column_drift"\ndeck = "benches/column_drift.sp"\n' \
+		> build/column_drift/column_drift.toml
+	signoff sim build/column_drift/column_drift.toml column_drift --corner $(CORNER) $(if $(AT),--at $(AT))
 
 signoff: netlists layout
 	signoff run $(CONFIG)

@@ -52,9 +52,10 @@ xtop vdd_column0 vdd_column1 vdd_column2 vdd_column3 vdd_shared vdd_logic vss ir
 + trim0 trim1 trim2 az sel0 rst0_b pd_p0_c0 pd_p0_c1 pd_p0_c2 pd_p0_c3
 + compare0 compare1 compare2 compare3 aarampcolumn
 
-* Second pixel row on each column line, its controls through kit cells
+* Second pixel row on each column line, its select through a kit cell and its
+* reset through the top level's row reset driver
 xinverter_sel1 sel1 vss vss vdd_logic vdd_logic pixel_row1_sel_b sky130_fd_sc_hd__inv_2
-xbuffer_rst1 rst1_b vss vss vdd_logic vdd_logic pixel_row1_rst_b sky130_fd_sc_hd__buf_2
+xreset_driver1 vdd_logic vss rst1_b pixel_row1_rst_b reset_driver
 Cw_pixel_row1_sel_b pixel_row1_sel_b vss 20f
 Cw_pixel_row1_rst_b pixel_row1_rst_b vss 20f
 xpixel_p1_c0 vdd_column0 vss pixel_row1_rst_b pixel_row1_sel_b xtop.xcolumn0.col pd_p1_c0 pixel
@@ -133,9 +134,9 @@ xinverter_load_az az vss vss vdd_logic vdd_logic load_az_b sky130_fd_sc_hd__inv_
 Cw_vramp_bus xtop.vramp vss 600f
 
 * Gate load of 60 further columns on the bias lines: column load, comparator
-* tail and second-stage sink on vbn (22 um at L=2 each), load cascode on vcasn
-XM_vbn_load vss xtop.vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1320 nf=660 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM_vcasn_load vss xtop.vcasn vss vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* tail and second-stage sink on vbn (40 um at L=2 each), load cascode on vcasn
+XM_vbn_load vss xtop.vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2400 nf=1200 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_vcasn_load vss xtop.vcasn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=180 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * Clock, reset and enable with 100 ps edges through 50 Ohm
 Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
