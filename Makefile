@@ -9,7 +9,7 @@ CORNER ?= tt
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists clean signoff test crossing knee ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
 
 all: netlists
 
@@ -39,6 +39,15 @@ knee: netlists
 		k = (value < 0) ? -int(-value + 0.5) : int(value + 0.5); \
 		printf "knee: coarse codes %s LSB above the law at k = 0, so hold .param knee = %d in benches/convert.sp\n", value, k }' \
 		build/signoff/*.sim.convert/spec/convert/tt_knee*/post.log
+
+# Run the ramp bench over 100 fixed-seed mismatch samples at tt, and keep the
+# slope ratio's mean and 3 sigma in doc/.
+RAMP_SAMPLES := 100
+RAMP_MISMATCH_RUN := signoff sim $(CONFIG) ramp --corner tt --samples $(RAMP_SAMPLES)
+ramp-mismatch: netlists
+	$(RAMP_MISMATCH_RUN)
+	python3 scripts/ramp_mismatch.py build/signoff/aarampcolumn.sim.ramp/spec/ramp $(RAMP_SAMPLES) \
+		doc/slope_ratio_mismatch.md "$(RAMP_MISMATCH_RUN)"
 
 # Run one bench at one corner.
 sim-%: netlists

@@ -113,29 +113,51 @@ Vlevel_p1_c1 level_p1_c1 0 dc 0.30
 Vlevel_p1_c2 level_p1_c2 0 dc 0.31
 Vlevel_p1_c3 level_p1_c3 0 dc 1.2
 
-* 60 further comparator input stages on vramp, lumped as one stage of 60
-* times the area, since identical stages on identical levels act as one:
-* Cr and Cp, the lvt input device and the auto-zero switches. Bench sources
-* hold the column at a dark level and the drain and tail at auto-zero levels.
-XCr_load xtop.vramp sum_load sky130_fd_pr__cap_mim_m3_1 W=53.6 L=53.6 MF=1
-XCp_load sum_load column_load sky130_fd_pr__cap_mim_m3_1 W=53.6 L=53.6 MF=1
-XM_load_in drain_load sum_load tail_load vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM_load_az_n sum_load load_az drain_load vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=25.2 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM_load_az_p drain_load load_az_b sum_load vdd_logic sky130_fd_pr__pfet_01v8_lvt L=0.5 W=25.2 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-Vcolumn_load column_load_source 0 {0.57*vdd}
-Rcolumn_load column_load_source column_load 100
-Vdrain_load drain_load_source 0 {0.45*vdd}
-Rdrain_load drain_load_source drain_load 400
-Vtail_load tail_load 0 {0.2*vdd}
-xbuffer_load_az az vss vss vdd_logic vdd_logic load_az sky130_fd_sc_hd__buf_2
-xinverter_load_az az vss vss vdd_logic vdd_logic load_az_b sky130_fd_sc_hd__inv_2
+* 60 further columns
+* The pixel, column load and comparator of one column with m=60 stand for
+* the other 60 columns of the array. Identical columns at one level act as
+* one, so they draw the currents of 60 columns, load vramp and the bias
+* lines as they do, and kick them as 60 comparators switching together do; a
+* mismatch sample gives all 60 one draw. They are lit like column 2 in every
+* row (a flat field), so that they trip with it, and run on a supply of their
+* own that column_power does not count. The leaf cells carry m=60 one by one,
+* because ngspice passes m on the column subcircuit into its child
+* subcircuits as a parameter and stops; kit cells take no m either, so one
+* larger kit cell drives each control line of the 60.
+Vdd_further vdd_further 0 {vdd}
+xinverter_sel_further sel0 vss vss vdd_logic vdd_logic further_sel_b sky130_fd_sc_hd__inv_16
+xbuffer_rst_further rst0_b vss vss vdd_logic vdd_logic further_rst_b sky130_fd_sc_hd__buf_16
+xbuffer_az_further az vss vss vdd_logic vdd_logic further_az sky130_fd_sc_hd__buf_16
+xinverter_az_further az vss vss vdd_logic vdd_logic further_az_b sky130_fd_sc_hd__inv_16
+xinverter_sel1_further sel1 vss vss vdd_logic vdd_logic further_row1_sel_b sky130_fd_sc_hd__inv_16
+xbuffer_rst1_further rst1_b vss vss vdd_logic vdd_logic further_row1_rst_b sky130_fd_sc_hd__buf_16
+Cw_further_sel_b further_sel_b vss 300f
+Cw_further_rst_b further_rst_b vss 300f
+Cw_further_az further_az vss 300f
+Cw_further_az_b further_az_b vss 300f
+Cw_further_row1_sel_b further_row1_sel_b vss 300f
+Cw_further_row1_rst_b further_row1_rst_b vss 300f
+xpixel_p0_further vdd_further vss further_rst_b further_sel_b further_col pd_p0_further pixel m=60
+xload_further further_col xtop.vbn xtop.vcasn vss column_load m=60
+xcomparator_further vdd_further vss further_col xtop.vramp further_az further_az_b cmp_further xtop.vbn_comparator comparator m=60
+Cw_col_further further_col vss 60p
+* Load each comparator output with a kit buffer's input, about 2 fF (estimate)
+Cload_cmp_further cmp_further vss 120f
+
+* Second pixel row, idle pixel and row load of the further column lines
+xpixel_p1_further vdd_further vss further_row1_rst_b further_row1_sel_b further_col pd_p1_further pixel m=60
+xpixel_idle_further vdd_further vss vss vdd_further further_col pd_idle_further pixel m=60
+Cw_rows_further further_col vss 10.8p
+
+* Photodiodes of the further columns, 60 times one, lit like column 2
+XCpd_p0_further pd_p0_further vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=60
+XCpd_p1_further pd_p1_further vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=60
+XCpd_idle_further pd_idle_further vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=60
+Bphoto_p0_further pd_p0_further vss i={60*photodiode_cap/window}*v(level_p0_c2)*v(window_p0)
+Bphoto_p1_further pd_p1_further vss i={60*photodiode_cap/window}*v(level_p1_c2)*v(window_p1)
+
 * vramp bus across the 60 further columns, 10 fF each (estimate)
 Cw_vramp_bus xtop.vramp vss 600f
-
-* Gate load of 60 further columns on the bias lines: column load, comparator
-* tail and second-stage sink on vbn (22 um at L=2 each), load cascode on vcasn
-XM_vbn_load vss xtop.vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1320 nf=660 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM_vcasn_load vss xtop.vcasn vss vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * Clock, reset and enable with 100 ps edges through 50 Ohm
 Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -193,6 +215,7 @@ save xtop.vramp xtop.xcolumn0.col xtop.xcolumn1.col xtop.xcolumn2.col xtop.xcolu
 save compare0 compare1 compare2 compare3 az unit_en0 unit_en15 sel0 sel1 read1 read0 valid
 save pd_p0_c1 pd_p0_c2 pd_p0_c3 pd_p1_c1 pd_p1_c2
 save vdd_column0#branch vdd_column1#branch vdd_column2#branch vdd_column3#branch vdd_shared#branch
+save xtop.vbn xtop.vbn_comparator further_col cmp_further
 
 * First pass: the first row, and the second row's select until its light
 stop when time > 12.385u
@@ -481,6 +504,20 @@ let column_power = column_power*(column_power ge power) + power*(power gt column
 echo "shared_power_uw = $&shared_power"
 let column_power = column_power + shared_power/64
 echo "column_power_uw = $&column_power"
+
+* Report how far the shared bias lines move over the second row
+let vbn_swing = -1
+let vbn_comparator_swing = -1
+meas tran vbn_swing pp v(xtop.vbn) from=$&t_select1 to=$&t_row_end
+meas tran vbn_comparator_swing pp v(xtop.vbn_comparator) from=$&t_select1 to=$&t_row_end
+if vbn_swing lt 0 or vbn_comparator_swing lt 0
+  echo "convert: the bias lines of the second row could not be probed"
+  quit 1
+end
+let millivolts = vbn_swing*1e3
+echo "vbn_swing_mv = $&millivolts"
+let millivolts = vbn_comparator_swing*1e3
+echo "vbn_comparator_swing_mv = $&millivolts"
 
 * Hand the waves and the set-up to the post script
 echo "knee_pin $&knee_pin" > convert_setup.txt

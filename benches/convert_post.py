@@ -157,7 +157,7 @@ def main():
     knees = edges(waves, "unit_en15", level, True, rows)
     readouts = edges(waves, "valid", level, True, rows)
 
-    errors, knee_counts, knee_errors = [], [], []
+    errors, knee_counts, knee_errors, drifts = [], [], [], []
     for row in range(rows):
         signal_start, signal_end = unit_starts[2 * row + 1], unit_ends[2 * row + 1]
         if not zero_ends[row] < unit_starts[2 * row] < signal_start < knees[row] < signal_end < readouts[row]:
@@ -178,6 +178,14 @@ def main():
         print(f"coarse_slope_uv = {coarse * 1e6:.2f}")
         print(f"slope_ratio = {coarse / fine:.5f}")
         print(f"knee_after_start_clocks = {knee_clock - signal_start / period:.2f}")
+
+        # measure the column lines' common drift from the first to the last count
+        moves = [at(waves, f"xtop.xcolumn{column}.col", signal_end - period)
+                 - at(waves, f"xtop.xcolumn{column}.col", signal_start) for column in range(COLUMNS)]
+        common = float(np.mean(moves))
+        drifts.append(abs(common) / fine)
+        print(f"convert_post: row {row} column lines move {common * 1e3:+.3f} mV in common over the signal "
+              f"conversion ({common / fine:+.2f} LSB)")
 
         # judge each code against its probed column step
         codes = decode_codes(waves, readouts[row], period, level)
@@ -224,6 +232,7 @@ def main():
     print(f"knee_levels_in_band = {len(inside)}")
     if knee_errors:
         print(f"knee_error_lsb = {np.mean(knee_errors):.3f}")
+    print(f"column_drift_lsb = {max(drifts):.3f}")
     print(f"code_error_lsb = {max(errors):.3f}")
 
 

@@ -8,11 +8,13 @@ Vss vss 0 0
 Iref vdd iref 1u
 Ven en 0 {vdd}
 Vfast_start fast_start 0 0
-xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 
 * Load the bias lines with the gates of the other 63 columns (estimate):
-* 44 um2 of L=2 gate on vbn and 1 um2 of cascode gate on vcasn per column.
-Cload_vbn vbn vss 15p
+* 12 um2 of L=2 load gate on vbn, 32 um2 of L=2 comparator gate on
+* vbn_comparator and 1 um2 of cascode gate on vcasn per column.
+Cload_vbn vbn vss 4p
+Cload_vbn_comparator vbn_comparator vss 11p
 Cload_vcasn vcasn vss 0.35p
 
 * Hold pd with a source, so that pixel reset noise stays out, 0.30 V under VDD
@@ -29,7 +31,7 @@ Rramp vramp_src vramp 200 noisy=0
 Vaz az 0 {vdd}
 Vazb az_b 0 0
 
-xcol vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn column
+xcol vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn vbn_comparator column
 
 * Hold the floating summing and hold nodes at their auto-zero levels through
 * 10 GOhm each (corner about 80 Hz on 200 fF), noiseless so that only the

@@ -8,7 +8,7 @@ Iref vdd iref 1u
 * Bias cell, awake
 Ven en 0 {vdd}
 Vfast_start fast_start 0 0
-Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 
 * Pixel controls through kit cells: row selected, second row deselected, reset off
 Vselect select_source 0 {vdd}

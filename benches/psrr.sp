@@ -19,7 +19,7 @@ Vground vss 0 0
 Iref vdd iref 1u
 
 * Bias cell
-Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 
 * Digital inputs: 100 ps edges, 100 Ohm source resistance
 * Times in ns: fast start ends 1000, auto-zero 1480 to 1960, SWRESET opens 2000,
@@ -72,10 +72,10 @@ Xaz_drive az_b vss vss vdd vdd az sky130_fd_sc_hd__inv_1
 * Four complete comparators on a fixed column level
 Vcol col_source 0 1.0
 Rcol col_source col 1k
-Xcomparator0 vdd vss col vramp az az_b cmp0 vbn comparator
-Xcomparator1 vdd vss col vramp az az_b cmp1 vbn comparator
-Xcomparator2 vdd vss col vramp az az_b cmp2 vbn comparator
-Xcomparator3 vdd vss col vramp az az_b cmp3 vbn comparator
+Xcomparator0 vdd vss col vramp az az_b cmp0 vbn_comparator comparator
+Xcomparator1 vdd vss col vramp az az_b cmp1 vbn_comparator comparator
+Xcomparator2 vdd vss col vramp az az_b cmp2 vbn_comparator comparator
+Xcomparator3 vdd vss col vramp az az_b cmp3 vbn_comparator comparator
 * each comparator output into one kit input
 Xcmp_load0 cmp0 vss vss vdd vdd cmp_out0 sky130_fd_sc_hd__inv_1
 Xcmp_load1 cmp1 vss vss vdd vdd cmp_out1 sky130_fd_sc_hd__inv_1

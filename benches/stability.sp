@@ -16,7 +16,7 @@ XCin_closed in_closed 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 * bias lines from this state's own bias cell, fed by the bench reference current
 Iref_closed vbias_closed iref_closed 1u
 Vfast_start_closed fast_start_closed 0 0
-xbias_closed vbias_closed 0 iref_closed en_closed fast_start_closed vbn_closed vcasn_closed vbp_closed vcasp_closed vbn_ramp_closed vcas_ramp_closed voff_closed bias
+xbias_closed vbias_closed 0 iref_closed en_closed fast_start_closed vbn_closed vcasn_closed vbp_closed vcasp_closed vbn_ramp_closed vcas_ramp_closed voff_closed vbn_comparator_closed bias
 * buffer and loop probes
 Xclosed vdd_closed 0 in_closed inn_closed out_closed vbn_closed vbp_closed vcasn_closed vcasp_closed en_closed ramp_buffer
 Vprobe_closed inn_closed out_closed dc 0 ac 0
@@ -98,7 +98,7 @@ XCin_open in_open 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
 * bias lines from this state's own bias cell, fed by the bench reference current
 Iref_open vbias_open iref_open 1u
 Vfast_start_open fast_start_open 0 0
-xbias_open vbias_open 0 iref_open en_open fast_start_open vbn_open vcasn_open vbp_open vcasp_open vbn_ramp_open vcas_ramp_open voff_open bias
+xbias_open vbias_open 0 iref_open en_open fast_start_open vbn_open vcasn_open vbp_open vcasp_open vbn_ramp_open vcas_ramp_open voff_open vbn_comparator_open bias
 * buffer and loop probes
 Xopen vdd_open 0 in_open inn_open out_open vbn_open vbp_open vcasn_open vcasp_open en_open ramp_buffer
 Vprobe_open inn_open out_open dc 0 ac 0
@@ -303,7 +303,7 @@ Rsum_open_63 sum_open_63 0 1G
 * supply and bias
 Vdd_driver vdd_driver 0 {vdd}
 Iref_driver vdd_driver iref_driver 1u
-Xbias_driver vdd_driver 0 iref_driver en_driver 0 vbn_driver vcasn_driver vbp_driver vcasp_driver vbn_ramp_driver vcas_ramp_driver voff_driver bias
+Xbias_driver vdd_driver 0 iref_driver en_driver 0 vbn_driver vcasn_driver vbp_driver vcasp_driver vbn_ramp_driver vcas_ramp_driver voff_driver vbn_comparator_driver bias
 * logic levels through kit inverters: awake, SWRESET closed, SWOFFSET low, fast start over,
 * every unit and segment steered to dump
 Ven_driver en_driver 0 {vdd}

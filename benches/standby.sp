@@ -46,7 +46,7 @@ Runit14 vss unit_en14 100
 Runit15 vss unit_en15 100
 
 * Bias cell, ramp generator and one column
-Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 Xramp vdd vss vramp unit_en0 unit_en1 unit_en2 unit_en3 unit_en4 unit_en5 unit_en6 unit_en7
 + unit_en8 unit_en9 unit_en10 unit_en11 unit_en12 unit_en13 unit_en14 unit_en15
 + trim0 trim1 trim2 swreset swoffset en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff ramp_gen
@@ -57,7 +57,7 @@ Xreset_drive logic_high vss vss vdd_logic vdd_logic rst_b sky130_fd_sc_hd__buf_1
 Xaz_invert logic_high vss vss vdd_logic vdd_logic az sky130_fd_sc_hd__inv_1
 Xaz_drive az vss vss vdd_logic vdd_logic az_b sky130_fd_sc_hd__inv_1
 Vpd pd 0 {vdd-0.30}
-Xcolumn vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn column
+Xcolumn vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn vbn_comparator column
 Xcmp_load cmp vss vss vdd_logic vdd_logic cmp_out sky130_fd_sc_hd__inv_1
 
 .control

@@ -5,7 +5,7 @@
 + trim0 trim1 trim2 az sel rst_b pd0 pd1 pd2 pd3 compare0 compare1 compare2 compare3
 
 * Bias and ramp
-xbias vdd_shared vss iref bias_en bias_fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+xbias vdd_shared vss iref bias_en bias_fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 xramp vdd_shared vss vramp unit_en0 unit_en1 unit_en2 unit_en3 unit_en4 unit_en5 unit_en6 unit_en7 unit_en8 unit_en9 unit_en10 unit_en11 unit_en12 unit_en13 unit_en14 unit_en15
 + trim0 trim1 trim2 swreset swoffset en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff ramp_gen
 
@@ -27,10 +27,10 @@ Cw_column_sel_b column_sel_b vss 20f
 Cw_column_rst_b column_rst_b vss 20f
 
 * Columns, each comparator read out through a kit buffer
-xcolumn0 vdd_column0 vss column_rst_b column_sel_b pd0 vramp column_az column_az_b cmp0 vbn vcasn column
-xcolumn1 vdd_column1 vss column_rst_b column_sel_b pd1 vramp column_az column_az_b cmp1 vbn vcasn column
-xcolumn2 vdd_column2 vss column_rst_b column_sel_b pd2 vramp column_az column_az_b cmp2 vbn vcasn column
-xcolumn3 vdd_column3 vss column_rst_b column_sel_b pd3 vramp column_az column_az_b cmp3 vbn vcasn column
+xcolumn0 vdd_column0 vss column_rst_b column_sel_b pd0 vramp column_az column_az_b cmp0 vbn vcasn vbn_comparator column
+xcolumn1 vdd_column1 vss column_rst_b column_sel_b pd1 vramp column_az column_az_b cmp1 vbn vcasn vbn_comparator column
+xcolumn2 vdd_column2 vss column_rst_b column_sel_b pd2 vramp column_az column_az_b cmp2 vbn vcasn vbn_comparator column
+xcolumn3 vdd_column3 vss column_rst_b column_sel_b pd3 vramp column_az column_az_b cmp3 vbn vcasn vbn_comparator column
 xbuffer_cmp0 cmp0 vss vss vdd_logic vdd_logic compare0 sky130_fd_sc_hd__buf_1
 xbuffer_cmp1 cmp1 vss vss vdd_logic vdd_logic compare1 sky130_fd_sc_hd__buf_1
 xbuffer_cmp2 cmp2 vss vss vdd_logic vdd_logic compare2 sky130_fd_sc_hd__buf_1

@@ -31,7 +31,8 @@ def ramp_at(time, start, knee):
     return np.where(time < knee, fine, coarse)
 
 
-def write_run(folder, codes, steps=STEPS, kinds=KINDS, readout_pairs=20, knee_pin=0, integrated_drift=0.0):
+def write_run(folder, codes, steps=STEPS, kinds=KINDS, readout_pairs=20, knee_pin=0, integrated_drift=0.0,
+              conversion_drift=None):
     rows = len(kinds) // 4
     time = np.arange(0.0, FIRST_ROW + rows * ROW + 400e-9, 1e-9)
     waves = {name: np.zeros_like(time) for name in ("az", "unit_en0", "unit_en15", "read1", "read0", "valid")}
@@ -61,6 +62,12 @@ def write_run(folder, codes, steps=STEPS, kinds=KINDS, readout_pairs=20, knee_pi
             wave[(time >= begin) & (time < begin + 600e-9)] = 0.9 + integrated_drift
             wave[(time >= begin + 600e-9) & (time < begin + 2500e-9)] = 0.9
             wave[(time >= begin + 2500e-9) & (time < signal_end)] = 0.9 + step
+
+            # move the column line steadily over the signal conversion
+            if conversion_drift is not None:
+                inside = (time >= signal_start) & (time < signal_end)
+                share = (time[inside] - signal_start) / (signal_end - signal_start)
+                wave[inside] += conversion_drift[row][column] * share
             for start, stop, trip_level in ((offset_start, offset_end, RESET_LEVEL),
                                             (signal_start, signal_end, RESET_LEVEL - step)):
                 lead = (time >= start - 100e-9) & (time < stop)
@@ -185,3 +192,42 @@ def test_short_readout_fails(tmp_path):
     code, figures = run(tmp_path)
     assert code != 0
     assert "code_error_lsb" not in figures
+
+
+def steady_drift(per_row):
+    """Drift of every column line in each row, the same on all four."""
+    return [[volts] * 4 for volts in per_row]
+
+
+def test_known_column_drift(tmp_path):
+    print("convert_post: column lines that all fall 2 mV over a conversion give a drift of 4 LSB")
+    write_run(tmp_path, exact_codes(), conversion_drift=steady_drift([0.0, -0.002, 0.0]))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["column_drift_lsb"] == [pytest.approx(4.0, rel=0.02)]
+
+
+def test_still_column_lines_give_no_drift(tmp_path):
+    print("convert_post: column lines that hold still give no drift")
+    write_run(tmp_path, exact_codes())
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["column_drift_lsb"] == [pytest.approx(0.0, abs=0.01)]
+
+
+def test_drift_is_the_common_part(tmp_path):
+    print("convert_post: columns moving +1, +3, -1 and +1 mV drift 1 mV in common, 2 LSB")
+    per_column = [0.001, 0.003, -0.001, 0.001]
+    write_run(tmp_path, exact_codes(), conversion_drift=[per_column, [0.0] * 4, [0.0] * 4])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["column_drift_lsb"] == [pytest.approx(2.0, rel=0.02)]
+
+
+@pytest.mark.parametrize("first, third", [(0.001, -0.0015), (-0.0015, 0.001)])
+def test_largest_drift_in_either_order(tmp_path, first, third):
+    print(f"convert_post: rows drifting {first * 1e3:+.1f} and {third * 1e3:+.1f} mV give 3 LSB, the larger size")
+    write_run(tmp_path, exact_codes(), conversion_drift=steady_drift([first, 0.0, third]))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["column_drift_lsb"] == [pytest.approx(3.0, rel=0.02)]

@@ -36,3 +36,4 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | Dark pixels read 0 in the first rows after wake-up | A pixel last reset while deselected (the sleep reset) is lifted about 220 mV above VDD on its first select with the drain-side pfet select: the column rises from 0 V and the follower channel bootstraps the photodiode, which leaks back over microseconds. | During wake-up each pixel row is selected and reset once, so every pixel was last reset while selected. This lives in the bench's logic wrapper and is listed as open for the product. |
 | The ramp never ran from a cold operating point | The held vbn_ramp line starts at 0 V, and its 0.24 uA master needs tens of microseconds. | The bench starts awake and sleeps from 20 ns until the logic wakes it. |
 | Knee levels placed by column-step interpolation missed by 3 to 40 counts | The pixel transfer depends on its history and level. | Probe the photodiode and column before each pixel's light, and correct the trials with fractional trip counts. |
+| The flat-field convert bench stopped at parsing ("Mismatch: 0 formal but 1 actual params") | ngspice passes m on an instance of the column subcircuit into its child subcircuits as a parameter, and an m on a kit cell breaks the parse of unrelated subcircuits. | The 60 further columns are their pixel, load and comparator, each with m=60, and their controls come from one larger kit cell each. |
