@@ -152,9 +152,11 @@ xpixel_idle_further vdd_further vss vss vdd_further further_col pd_idle_further 
 Cw_rows_further further_col vss 10.8p
 
 * Photodiodes of the further columns, 60 times one, lit like column 2
-XCpd_p0_further pd_p0_further vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=60
-XCpd_p1_further pd_p1_further vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=60
-XCpd_idle_further pd_idle_further vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=60
+* Draw each as one plate of 60 times the area, because the kit's MIM
+* subcircuit takes MF and mult for its mismatch only.
+XCpd_p0_further pd_p0_further vss sky130_fd_pr__cap_mim_m3_1 W=19.365 L=19.365 MF=1
+XCpd_p1_further pd_p1_further vss sky130_fd_pr__cap_mim_m3_1 W=19.365 L=19.365 MF=1
+XCpd_idle_further pd_idle_further vss sky130_fd_pr__cap_mim_m3_1 W=19.365 L=19.365 MF=1
 Bphoto_p0_further pd_p0_further vss i={60*photodiode_cap/window}*v(level_p0_c2)*v(window_p0)
 Bphoto_p1_further pd_p1_further vss i={60*photodiode_cap/window}*v(level_p1_c2)*v(window_p1)
 

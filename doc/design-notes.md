@@ -57,3 +57,4 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | The ramp never ran from a cold operating point | The held vbn_ramp line starts at 0 V, and its 0.24 uA master needs tens of microseconds. | The bench starts awake and sleeps from 20 ns until the logic wakes it. |
 | Knee levels placed by column-step interpolation missed by 3 to 40 counts | The pixel transfer depends on its history and level. | Probe the photodiode and column before each pixel's light, and correct the trials with fractional trip counts. |
 | The flat-field convert bench stopped at parsing ("Mismatch: 0 formal but 1 actual params") | ngspice passes m on an instance of the column subcircuit into its child subcircuits as a parameter, and an m on a kit cell breaks the parse of unrelated subcircuits. | The 60 further columns are their pixel, load and comparator, each with m=60, and their controls come from one larger kit cell each. |
+| The 60 further columns fell to 0 V in a bright row and kicked vcasn by 230 mV at the pixel reset | The kit's MIM subcircuit takes MF and mult for its mismatch only, so their photodiode held 1/60 of its charge. | Each further photodiode is one plate of 60 times the area. |
