@@ -1,0 +1,180 @@
+Comparator delay at two ramp slopes
+
+* Supplies, the comparator on its own so that its current can be read
+Vdd vdd 0 {vdd}
+Vdd_comparator vdd_comparator 0 {vdd}
+Vdd_logic vdd_logic 0 {vdd}
+Vss vss 0 0
+.csparam supply = {vdd}
+
+* Bias cell, awake, from the bench reference current
+Iref vdd iref 1u
+Ven en_source 0 {vdd}
+Ren en_source en 100
+Rfast_start vss fast_start 100
+xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+
+* Load the bias lines with the gates of the other 63 columns: column load and
+* comparator tail on vbn (16 um at L=2 each), load cascode on vcasn. One draw
+* for all is what a lumped gate load models.
+XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1008 nf=504 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_vcasn_load vss vcasn vss vss sky130_fd_pr__nfet_01v8 L=1 W=63 nf=63 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+
+* Estimate the vbn metal from the bias cell to this column as 100 Ohm. The
+* charge that the comparator pushes into the line is read across it.
+Rw_vbn vbn vbn_column 100
+
+* Ramp: a PWL source through 1 kOhm, held at the reset level (0.80 VDD),
+* stepped up 16 mV for the 16-clock lead, then falling. Times in ns:
+* fine cycle: auto-zero 0 to 520, lead step 560, ramp 720 to 1680 at 50 mV/us,
+*   column rises 1800 to 3080 at 50 mV/us, both back 3200;
+* coarse cycle: auto-zero 3400 to 3720, lead step 3760, ramp 3920 to 4400 at 100 mV/us.
+.param top = {0.8*vdd}
+.param lead = 0.016
+.param fall = 0.048
+Vramp ramp_source 0 pwl(0 {top} 560n {top} 570n {top+lead} 720n {top+lead} 1680n {top+lead-fall}
++ 3200n {top+lead-fall} 3220n {top} 3760n {top} 3770n {top+lead} 3920n {top+lead} 4400n {top+lead-fall})
+Rramp ramp_source vramp 1k
+
+* Load the ramp as the buffer output is: the vramp bus (10 fF a column) and
+* the other 63 comparator input stages, lumped as one stage of 63 times the
+* area, since identical stages on identical levels act as one: Cr and Cp, the
+* lvt input device and the auto-zero switches. Bench sources hold the column
+* at a mid-scale level and the drain and tail at auto-zero levels.
+Cw_vramp_bus vramp vss 630f
+XCr_load vramp sum_load sky130_fd_pr__cap_mim_m3_1 W=54.9 L=54.9 MF=1
+XCp_load sum_load column_load sky130_fd_pr__cap_mim_m3_1 W=54.9 L=54.9 MF=1
+XM_load_in drain_load sum_load tail_load vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=315 nf=63 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_load_az_n sum_load column_az drain_load vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=26.5 nf=63 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_load_az_p drain_load column_az_b sum_load vdd_logic sky130_fd_pr__pfet_01v8_lvt L=0.5 W=26.5 nf=63 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+Vcolumn_load column_load_source 0 {0.57*vdd}
+Rcolumn_load column_load_source column_load 100
+Vdrain_load drain_load_source 0 {0.45*vdd}
+Rdrain_load drain_load_source drain_load 400
+Vtail_load tail_load 0 {0.2*vdd}
+
+* Estimate the ramp metal from the bus to this column as 100 Ohm. The charge
+* that the comparator pushes into the ramp is read across it.
+Rw_vramp vramp vramp_column 100
+
+* Column line: a mid-scale integrated level through 20 kOhm (about 1/gm of
+* the pixel follower at 3 uA) and the column wire of 1 pF
+.param column = {0.45*vdd}
+.param rise = 0.064
+Vcolumn column_source 0 pwl(0 {column} 1800n {column} 3080n {column+rise} 3200n {column+rise} 3220n {column})
+Rcolumn column_source col 20k
+Cw_col col vss 1p
+
+* Auto-zero through kit cells, 100 ps edges through 50 Ohm, with the
+* control-line wire estimates of the top level
+Vaz az_source 0 pwl(0 {vdd} 520n {vdd} 520.1n 0 3400n 0 3400.1n {vdd} 3720n {vdd} 3720.1n 0)
+Raz az_source az 50
+xbuffer_az az vss vss vdd_logic vdd_logic column_az sky130_fd_sc_hd__buf_2
+xinverter_az az vss vss vdd_logic vdd_logic column_az_b sky130_fd_sc_hd__inv_2
+Cw_column_az column_az vss 20f
+Cw_column_az_b column_az_b vss 20f
+
+* Comparator, read out through a kit buffer into a flip-flop input and wire
+xcomparator vdd_comparator vss col vramp_column column_az column_az_b cmp vbn_column comparator
+xbuffer_cmp cmp vss vss vdd_logic vdd_logic compare sky130_fd_sc_hd__buf_1
+Cw_compare compare vss 5f
+
+.control
+set num_threads=1
+save vramp_column vramp vbn vbn_column col cmp compare column_az vdd_comparator#branch
+tran 0.1n 4700n 0 1n
+
+let half = supply/2
+let high = 0.9*supply
+
+* Check that each lead lifts the comparator before the first count
+let lead_fine = -1
+let lead_coarse = -1
+meas tran lead_fine find v(compare) at=700n
+meas tran lead_coarse find v(compare) at=3900n
+let lead_level = lead_fine*(lead_fine le lead_coarse) + lead_coarse*(lead_coarse lt lead_fine)
+echo "lead_output_v = $&lead_level"
+if lead_fine lt high or lead_coarse lt high
+  echo "comparator: the output is not high at the end of a lead"
+  quit 1
+end
+
+* Take the ramp level at auto-zero, where the summing node is balanced
+let ramp_zero_fine = -1
+let ramp_zero_coarse = -1
+meas tran ramp_zero_fine find v(vramp_column) at=500n
+meas tran ramp_zero_coarse find v(vramp_column) at=3700n
+
+* Time each trip from the ramp's return to its auto-zero level
+let cross_fine = -1
+let cross_coarse = -1
+let trip_fine = -1
+let trip_coarse = -1
+meas tran cross_fine when v(vramp_column)=$&ramp_zero_fine fall=1 from=720n
+meas tran cross_coarse when v(vramp_column)=$&ramp_zero_coarse fall=1 from=3920n
+meas tran trip_fine when v(compare)=$&half fall=1 from=720n
+meas tran trip_coarse when v(compare)=$&half fall=1 from=3920n
+if ramp_zero_fine lt 0 or ramp_zero_coarse lt 0 or cross_fine lt 0 or cross_coarse lt 0
+  echo "comparator: the ramp never returned to its auto-zero level"
+  quit 1
+end
+if trip_fine lt 0 or trip_coarse lt 0
+  echo "comparator: a conversion never tripped"
+  quit 1
+end
+
+* Print the delays in ns and the knee error in clocks of 10 ns
+let td1 = (trip_fine - cross_fine)*1e9
+let td2 = (trip_coarse - cross_coarse)*1e9
+let knee = (2*td2 - td1)/10
+echo "td1 = $&td1"
+echo "td2 = $&td2"
+echo "knee_lsb = $&knee"
+
+* Find the rising trip on the slow column rise
+let trip_rise = -1
+meas tran trip_rise when v(compare)=$&half rise=1 from=1800n
+if trip_rise lt 0
+  echo "comparator: the output never rose on the column rise"
+  quit 1
+end
+
+* Integrate the current out of the comparator into each line over 200 ns
+* about each trip, less the same length of the 200 ns before
+let out_vbn = (v(vbn_column) - v(vbn))/100
+let out_vramp = (v(vramp_column) - v(vramp))/100
+let q = 0
+let base = 0
+let start = trip_fine - 100n
+let stop = trip_fine + 100n
+let before = trip_fine - 300n
+meas tran q integ out_vbn from=$&start to=$&stop
+meas tran base integ out_vbn from=$&before to=$&start
+let kick = (q - base)*1e15
+echo "kick_vbn_fall_fc = $&kick"
+meas tran q integ out_vramp from=$&start to=$&stop
+meas tran base integ out_vramp from=$&before to=$&start
+let kick = (q - base)*1e15
+echo "kick_vramp_fall_fc = $&kick"
+let start = trip_rise - 100n
+let stop = trip_rise + 100n
+let before = trip_rise - 300n
+meas tran q integ out_vbn from=$&start to=$&stop
+meas tran base integ out_vbn from=$&before to=$&start
+let kick = (q - base)*1e15
+echo "kick_vbn_rise_fc = $&kick"
+meas tran q integ out_vramp from=$&start to=$&stop
+meas tran base integ out_vramp from=$&before to=$&start
+let kick = (q - base)*1e15
+echo "kick_vramp_rise_fc = $&kick"
+
+* Average the comparator's supply current over auto-zero and over the fine cycle
+let current = 1
+meas tran current avg vdd_comparator#branch from=300n to=500n
+let microamps = -current*1e6
+echo "supply_az_ua = $&microamps"
+meas tran current avg vdd_comparator#branch from=200n to=3200n
+let microamps = -current*1e6
+echo "supply_ua = $&microamps"
+.endc
+.end
