@@ -9,7 +9,7 @@ CORNER ?= tt
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists clean signoff test crossing knee $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
 
 all: netlists
 

@@ -29,7 +29,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | --- | --- | --- | --- |
 | pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset, nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
 | column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink, about 3 uA |
-| comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair with an lvt load, common-source second stage, Cp and Cr of 100 fF |
+| comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair on an lvt mirror with a res_high_po shunt, inverter second stage behind a 100 fF coupling capacitor and auto-zeroed with the first, Cp and Cr of 100 fF; vbn feeds the tail alone |
 | ramp_core | xschem | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
 | ramp_ctrl | xschem | vdd vss ramp ramp_sense dump voff swreset swreset_b swoffset swoffset_b en en_b fast_start_b vbn vcasn vbp vcasp | reset divider and filter, reset driver, SWRESET, SWOFFSET capacitor |
 | ramp_buffer | xschem | vdd vss in inn out vbn vbp vcasn vcasp en | lvt folded-cascode first stage, Miller second stage |
@@ -84,7 +84,7 @@ Run the tests (the script tests, the whole sign-off and the crossing run) with:
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, convert), `make signoff`, `make crossing` and `make knee`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, comparator, convert), `make signoff`, `make crossing` and `make knee`.
 
 ## Documents
 

@@ -36,3 +36,48 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | Dark pixels read 0 in the first rows after wake-up | A pixel last reset while deselected (the sleep reset) is lifted about 220 mV above VDD on its first select with the drain-side pfet select: the column rises from 0 V and the follower channel bootstraps the photodiode, which leaks back over microseconds. | During wake-up each pixel row is selected and reset once, so every pixel was last reset while selected. This lives in the bench's logic wrapper and is listed as open for the product. |
 | The ramp never ran from a cold operating point | The held vbn_ramp line starts at 0 V, and its 0.24 uA master needs tens of microseconds. | The bench starts awake and sleeps from 20 ns until the logic wakes it. |
 | Knee levels placed by column-step interpolation missed by 3 to 40 counts | The pixel transfer depends on its history and level. | Probe the photodiode and column before each pixel's light, and correct the trials with fractional trip counts. |
+
+## Comparator
+
+The first stage is the nfet_01v8_lvt pair on a pfet_01v8_lvt mirror with a res_high_po shunt of about 460 kOhm across the mirror. The shunt sets the stage's output resistance (gain about 11) well under the devices' own, so the stage settles on the ramp within the lead and its delay no longer follows each pair's output conductance. The second stage is an lvt inverter behind a 100 fF coupling capacitor with its own auto-zero switch, so both stages rest at their trip points when auto-zero opens. The inverter takes no bias line, so the output's rail-to-rail swing pushes almost no charge into vbn or vramp. The ports are unchanged, and vbn now feeds the tail alone (5 uA). The inverter draws 1.8 uA at its trip point at tt (0.6 uA at ss_cold, 3.3 uA at ff_hot) and less as its input leaves the trip point.
+
+The comparator bench (benches/comparator.sp) runs one complete comparator from the bias cell on a ramp through 1 kOhm, loaded by the other 63 input stages, at 50 mV/us and again at 100 mV/us, each after an auto-zero and a 16 mV lead. It prints td1 and td2 in ns, from the ramp's return to its auto-zero level to the kit buffer's output edge, and knee_lsb = 2 td2 - td1 in clocks of 10 ns. A static offset moves both delays by its time at each slope and cancels in the knee. The bench fails when the output is not high two clocks before the first count of either conversion.
+
+| failure | cause | fix |
+| --- | --- | --- |
+| The first-cut comparator's knee error spread by 0.30 to 0.39 LSB (1 sigma) over 100 samples at the five corners, 0.89 to 1.18 LSB at 3 sigma against 0.5 | The second stage's trip point was not zeroed, and the first stage's pole (its output conductance on C_band, over 100 ns) never settled within the lead, so each column tripped in its own transient, set by its offsets and currents. Its current also varied by 7% (1 sigma), mostly from the bias cell. | Both fixes below together |
+| Zeroing the second stage alone (inverter behind a coupling capacitor) left 0.29 LSB (1 sigma, 30 samples at tt) | The first stage was still unsettled at the trip | A res_high_po shunt across the mirror, so that the first stage settles on the ramp and its delay is a resistor on the node capacitance |
+| With a 95 kOhm shunt and C_band kept, the spread fell to 0.04 LSB but the comparator's noise rose to 630 uV at ss_hot | The first stage's band widened tenfold, and its load mirror at W=2 L=1 added a third to the pair's noise | Shunt of 460 kOhm (gain about 11, so the second stage's noise counts less), tail at 5 uA, C_band removed: 175 uV |
+| Resistor loads in place of the mirror gave 430 to 460 uV at ss_hot | A single-ended output of a resistor-loaded pair takes the tail's current noise and the bias line's noise at full gain | The mirror is kept, and the shunt sits across it |
+| A pfet_01v8_lvt W=1 L=4 load, chosen for its low noise, starved the tail at ss_cold (0.03 V across it, 3.5 uA of 6) | Its larger VSG put the summing node's auto-zero level 0.26 V lower than a short load does, and the tail sits one VGS of the pair below that | pfet_01v8_lvt W=2.5 L=1, the first cut's density at 2.5 uA; the tail keeps 0.24 V at ss_cold |
+| With lvt auto-zero switches, stage2_in moved 123 mV in a 16 us hold at ff_hot with the output high, and the summing node moved 0.15 mV against hold | An lvt switch with cmp at a rail and its gate at the same rail leaks about 1 nA at ff and 85 C | Every auto-zero switch is nfet_01v8 with pfet_01v8 (W=0.42 L=0.5): 0.06 mV on stage2_in and 0.02 mV between sum and hold over 16 us. The nfet conducts at the lowest auto-zero levels (0.71 V on stage2_in, 0.84 V on sum at ss_cold) |
+| The noise bench could no longer find the trip: its sweep of the summing node left cmp fixed | In DC the coupling capacitor isolates the second stage, whose input the bench holds through 10 GOhm | The bench balances the first stage on the summing node, then sweeps the held second-stage input until cmp crosses VDD/2 |
+| A failed trip measure in the noise bench ended the run with an ngspice error rather than its own message | The measure's vector was never defined, so the check against 0 could not run | Each trip vector is set to 0 before its measure |
+| The row as first written (statistic 3sigma, max 0.5) can never pass | signoff's 3sigma statistic judges the mean plus and minus 3 sigma, and the knee error itself is 2.5 to 4 LSB | The row holds the sigma at 0.1666 LSB, which is 3 sigma within 0.5 LSB |
+
+The knee error still follows the comparator current. At tt it falls from 3.31 to 2.97 LSB as the tail goes from 4 to 6 uA, and the current varies by about 5% (1 sigma) over the samples, mostly from the bias cell, so this part of the spread is common to the columns of one part.
+
+### Results
+
+The figures below come from `signoff sim signoff/aarampcolumn.toml comparator --corner CORNER --samples 100 -j 2` on the schematic, before and after the change. The sigma is the row's, and td1, td2 and the supply current are the means of the 100 samples. You can repeat a corner with the same command, which takes about 4 minutes on two cores.
+
+| corner | knee sigma before | 3 sigma before | knee sigma after | 3 sigma after | knee mean after | td1 after | td2 after | supply after (auto-zero, cycle) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.350 LSB | 1.05 LSB | 0.086 LSB | 0.26 LSB | 3.09 LSB | 63.3 ns | 47.1 ns | 6.8 uA, 6.5 uA |
+| ss_hot | 0.338 LSB | 1.01 LSB | 0.095 LSB | 0.28 LSB | 3.83 LSB | 72.1 ns | 55.2 ns | 6.0 uA, 5.8 uA |
+| ss_cold | 0.393 LSB | 1.18 LSB | 0.107 LSB | 0.32 LSB | 4.16 LSB | 79.0 ns | 60.3 ns | 5.4 uA, 5.2 uA |
+| ff_cold | 0.355 LSB | 1.07 LSB | 0.072 LSB | 0.22 LSB | 2.45 LSB | 60.3 ns | 42.4 ns | 8.3 uA, 7.9 uA |
+| ff_hot | 0.296 LSB | 0.89 LSB | 0.077 LSB | 0.23 LSB | 2.59 LSB | 61.5 ns | 43.7 ns | 8.5 uA, 8.2 uA |
+
+Before the change the knee error averaged 7.42, 8.53, 7.93, 6.28 and 6.60 LSB at the same corners, with td1 and td2 of 83.3 and 78.7 ns at tt. The supply is the comparator's own over auto-zero and averaged over the 3 us fine cycle. The output was high two clocks before the first count in every sample at every corner.
+
+The bench integrates the current out of the comparator into vbn and into vramp over 200 ns about each trip, less the 200 ns before, for the falling trip on the fine ramp and a rising trip on a slow column rise. Mean of 100 samples at tt, in fC per comparator:
+
+| transition | vbn before | vbn after | vramp before | vramp after |
+| --- | --- | --- | --- | --- |
+| output falls | -7.62 | 0.0001 | 0.018 | -0.0002 |
+| output rises | 5.34 | 0.0001 | -0.015 | -0.0003 |
+
+At every corner the charge after the change stays within 0.0002 fC on vbn and 0.001 fC on vramp. The noise bench (`signoff sim signoff/aarampcolumn.toml noise --corner ss_hot`, an estimate from .noise on the schematic) gives 222 uV rms in all, 175 uV of it from the comparator, at the longest trip-to-trip time.
+
+The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`, schematic) still meets its rows with the new comparator: 0.786 us at tt and 0.936 us at ss_cold, with the probe comparator's current settled by 0.62 and 0.72 us. The convert, ramp, psrr, stability, standby and pixel_dc benches were not run after the change. The knee pin k = 11 in the convert bench belongs to the first-cut comparator, whose knee error was about 7.4 LSB at tt against 3.1 LSB now, so `make knee` must derive it again before convert_typical and convert_corners mean anything.
