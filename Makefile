@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise)
+.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
 
 all: netlists layout
 
