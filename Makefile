@@ -53,11 +53,11 @@ build/logic/convert_logic: $(LOGIC_SOURCES)
 # Print the knee pin to hold in benches/convert.sp, from the coarse-segment code
 # error of the convert bench's levels at k = 0 and tt.
 knee: netlists layout
-	signoff sim $(CONFIG) convert --corner tt --at knee=0
+	signoff sim $(CONFIG) convert --corner tt --at knee=0 --samples 0
 	@awk '/^knee_error_lsb/ { value = $$NF } END { if (value == "") { print "knee: no knee_error_lsb in the run"; exit 1 } \
 		k = (value < 0) ? -int(-value + 0.5) : int(value + 0.5); \
 		printf "knee: coarse codes %s LSB above the law at k = 0, so hold .param knee = %d in benches/convert.sp\n", value, k }' \
-		build/signoff/*.sim.convert/spec/convert/tt_knee*/post.log
+		build/signoff/aarampcolumn.sim.convert/spec/convert/tt_knee_0.0/post.log
 
 # Run the ramp bench over 100 fixed-seed mismatch samples at tt, and keep the
 # slope ratio's mean and 3 sigma in doc/.

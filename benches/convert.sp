@@ -5,8 +5,8 @@ aarampcolumn whole-circuit conversion
 .include $ROOT/spice/aarampcolumn.spice
 
 * Knee pin k from `make knee`: this bench at tt with k = 0 read its coarse
-* mid-scale level 10.8 codes above the two-slope law, so k = 11.
-.param knee = 11
+* mid-scale level 6.8 codes above the two-slope law, so k = 7.
+.param knee = 7
 .csparam knee_pin = {knee}
 .csparam supply = {vdd}
 
