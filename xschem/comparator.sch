@@ -76,8 +76,14 @@ C {lab_pin.sym} 1120 150 0 0 {name=l37 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=M_stage2_n L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l38 lab=cmp}
 C {lab_pin.sym} 1080 300 0 0 {name=l39 lab=stage2_in}
-C {lab_pin.sym} 1120 330 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 1120 330 0 0 {name=l40 lab=stage2_foot}
 C {lab_pin.sym} 1120 300 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 450 0 0 {name=M_stage2_foot L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 420 0 0 {name=l76 lab=stage2_foot}
+C {lab_pin.sym} 1080 450 0 0 {name=l77 lab=vbn}
+C {lab_pin.sym} 1120 480 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1120 450 0 0 {name=l79 lab=vss}
+T {second-stage foot: nfet_01v8 W=8 L=2 nf=4 on vbn, four fingers of the reference, so it passes up to 4 uA and sits in triode at the inverter's 1.8 uA trip current; while en is low vbn is at vss and the foot opens the inverter, whose input floats on its coupling capacitor in standby and would otherwise rest near its trip point (2.9 uA at ff and 85 C)} 1150 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M_az_sum_n L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l42 lab=sum}
 C {lab_pin.sym} 580 600 0 0 {name=l43 lab=az}

@@ -46,6 +46,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | Wake-up rose from 0.94 to 1.15 us at ss_cold (1.17 us at tt, 1.20 us at ss_hot in the wakeup bench on the schematic), over the 1 us stretch goal, while the 2 us limit holds | The stacked sink puts 48 um2 of gate a column on vbn instead of 12, so vbn settles later at wake-up, and the probe comparator, whose tail and sink sit on vbn, took 1.15 us to settle against 0.71 us. | Open. A bias line of the column loads' own needs its fast start sized for that gate. |
 | With the pixel mended, the convert bench at ss_hot (schematic) still showed every column line rising together: 0.15 to 0.26 mV over the first 0.4 us of the signal conversion, near 0.5 mV at 0.7 us after the first trips, and 0.28 to 0.45 mV (0.6 to 0.9 LSB) at the last count, where the first cut fell 2.35 to 2.46 mV | vbn, which the column loads share with the comparator tails and second-stage sinks, recovers from the comparators' swing at the signal lead and dips at each trip (finding W1 of the design review, section Review of the whole circuit). The column_drift deck, whose ramp is held so that nothing trips, sees vbn and vcasn move less than 5 uV; with a running ramp and two columns, vbn dips 0.2 to 0.3 mV at the trips. | Open, for the bias distribution: the column loads and the comparators on separate lines. |
 | The first row after wake-up read a dark step of 3.9 to 6.9 mV (convert bench at ss_hot, ff_hot and tt, schematic), where later rows read under 1 mV | The pre-read reset in the bench's logic wrapper is released 0.46 us after enable, while vbn still wakes. The column then falls about 40 mV as the load current settles and takes the photodiode 5 mV down through the follower's gate (a short deck at tt), and the L=0.5 reset holds that offset until the row reads it. | Open, with the pre-read of the product's row logic: release it after the bias lines settle, late in the wake-up count. |
+| With the 60 further columns complete and lit like column 2, the convert bench at tt read 19 LSB of code error; vbn swung 55 mV and the comparator line 79 mV over a row, and every column line moved about 10 mV as 64 comparators switched together | The column loads shared vbn with the comparators' tails and second-stage sinks, whose drains swing rail to rail. | The comparators take a line of their own, vbn_comparator, from a second feed and diode in the bias cell, so no comparator device sits on the column loads' line; the comparator's second stage became an auto-zeroed inverter with no bias line (see Comparator). vbn then swings 1.5 mV and vbn_comparator 1.1 mV over a row, and the fine-segment codes are within 0.8 LSB (convert bench at tt with k = 0, schematic). |
 
 ## Row logic and the convert bench
 
@@ -103,3 +104,4 @@ The bench integrates the current out of the comparator into vbn and into vramp o
 At every corner the charge after the change stays within 0.0002 fC on vbn and 0.001 fC on vramp. The noise bench (`signoff sim signoff/aarampcolumn.toml noise --corner ss_hot`, an estimate from .noise on the schematic) gives 222 uV rms in all, 175 uV of it from the comparator, at the longest trip-to-trip time.
 
 The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`, schematic) still meets its rows with the new comparator: 0.786 us at tt and 0.936 us at ss_cold, with the probe comparator's current settled by 0.62 and 0.72 us. The convert, ramp, psrr, stability, standby and pixel_dc benches were not run after the change. The knee pin k = 11 in the convert bench belongs to the first-cut comparator, whose knee error was about 7.4 LSB at tt against 3.1 LSB now, so `make knee` must derive it again before convert_typical and convert_corners mean anything.
+| The standby current rose from 0.82 to 3.81 uA (standby bench at ff_cold and 85 C, schematic) | In standby the inverter's input floats on its coupling capacitor and rests near its trip point, where the inverter draws 2.9 uA. | A foot device on vbn under the inverter's nfet opens the inverter while en is low; awake it passes up to 4 uA and sits in triode at the inverter's 1.8 uA trip current. |
