@@ -77,6 +77,7 @@ The comparator bench (benches/comparator.sp) runs one complete comparator from t
 | The noise bench could no longer find the trip: its sweep of the summing node left cmp fixed | In DC the coupling capacitor isolates the second stage, whose input the bench holds through 10 GOhm | The bench balances the first stage on the summing node, then sweeps the held second-stage input until cmp crosses VDD/2 |
 | A failed trip measure in the noise bench ended the run with an ngspice error rather than its own message | The measure's vector was never defined, so the check against 0 could not run | Each trip vector is set to 0 before its measure |
 | The row as first written (statistic 3sigma, max 0.5) can never pass | signoff's 3sigma statistic judges the mean plus and minus 3 sigma, and the knee error itself is 2.5 to 4 LSB | The row holds the sigma at 0.1666 LSB, which is 3 sigma within 0.5 LSB |
+| The standby current rose from 0.82 to 3.81 uA (standby bench at ff_cold and 85 C, schematic) | In standby the inverter's input floats on its coupling capacitor and rests near its trip point, where the inverter draws 2.9 uA. | A foot device on vbn under the inverter's nfet opens the inverter while en is low; awake it passes up to 4 uA and sits in triode at the inverter's 1.8 uA trip current. |
 
 The knee error still follows the comparator current. At tt it falls from 3.31 to 2.97 LSB as the tail goes from 4 to 6 uA, and the current varies by about 5% (1 sigma) over the samples, mostly from the bias cell, so this part of the spread is common to the columns of one part.
 
@@ -104,4 +105,3 @@ The bench integrates the current out of the comparator into vbn and into vramp o
 At every corner the charge after the change stays within 0.0002 fC on vbn and 0.001 fC on vramp. The noise bench (`signoff sim signoff/aarampcolumn.toml noise --corner ss_hot`, an estimate from .noise on the schematic) gives 222 uV rms in all, 175 uV of it from the comparator, at the longest trip-to-trip time.
 
 The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`, schematic) still meets its rows with the new comparator: 0.786 us at tt and 0.936 us at ss_cold, with the probe comparator's current settled by 0.62 and 0.72 us. The convert, ramp, psrr, stability, standby and pixel_dc benches were not run after the change. The knee pin k = 11 in the convert bench belongs to the first-cut comparator, whose knee error was about 7.4 LSB at tt against 3.1 LSB now, so `make knee` must derive it again before convert_typical and convert_corners mean anything.
-| The standby current rose from 0.82 to 3.81 uA (standby bench at ff_cold and 85 C, schematic) | In standby the inverter's input floats on its coupling capacitor and rests near its trip point, where the inverter draws 2.9 uA. | A foot device on vbn under the inverter's nfet opens the inverter while en is low; awake it passes up to 4 uA and sits in triode at the inverter's 1.8 uA trip current. |
