@@ -52,8 +52,10 @@ build/logic/convert_logic: $(LOGIC_SOURCES)
 
 # Print the knee pin to hold in benches/convert.sp, from the coarse-segment code
 # error of the convert bench's levels at k = 0 and tt.
+# The code rows miss at k = 0, so signoff sim ends non-zero; the awk step below
+# fails in turn when the run left no knee error.
 knee: netlists layout
-	signoff sim $(CONFIG) convert --corner tt --at knee=0 --samples 0
+	-signoff sim $(CONFIG) convert --corner tt --at knee=0 --samples 0
 	@awk '/^knee_error_lsb/ { value = $$NF } END { if (value == "") { print "knee: no knee_error_lsb in the run"; exit 1 } \
 		k = (value < 0) ? -int(-value + 0.5) : int(value + 0.5); \
 		printf "knee: coarse codes %s LSB above the law at k = 0, so hold .param knee = %d in benches/convert.sp\n", value, k }' \
