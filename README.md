@@ -29,19 +29,19 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | --- | --- | --- | --- |
 | pixel | xschem | vdd vss rst_b sel_b col pd | pfet_01v8 reset (L=0.5, so that it holds the photodiode when fast and hot), nfet_01v8_lvt follower, pfet_01v8 row select in the follower's drain |
 | column_load | xschem | col vbn vcasn vss | cascoded nfet_01v8 sink of two stacked devices, about 3 uA, within 2% down to a column of 0.20 V |
-| comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair on an lvt mirror with a res_high_po shunt, inverter second stage behind a 100 fF coupling capacitor and auto-zeroed with the first, Cp and Cr of 100 fF; vbn feeds the tail alone |
+| comparator | xschem | vdd vss col vramp az az_b cmp vbn | auto-zeroed nfet_01v8_lvt pair on an lvt mirror with a res_high_po shunt, inverter second stage behind a 100 fF coupling capacitor and auto-zeroed with the first, Cp and Cr of 100 fF; vbn (the bias cell's vbn_comparator line) feeds the tail and a foot device that opens the inverter in standby |
 | ramp_core | xschem, Magic Tcl | vss ramp dump vbn_ramp vcas_ramp, unit, trim and fixed-segment enables with their complements | 16 cascoded units of four W=6 L=12.5 nfet_01v8 in series, trim segments, sixteen MIM plates |
 | ramp_ctrl | xschem | vdd vss ramp ramp_sense dump voff swreset swreset_b swoffset swoffset_b en en_b fast_start_b vbn vcasn vbp vcasp | reset divider and filter, reset driver, SWRESET, SWOFFSET capacitor |
 | ramp_buffer | xschem | vdd vss in inn out vbn vbp vcasn vcasp en | lvt folded-cascode first stage, Miller second stage |
-| bias | xschem | vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff | mirrors the 1 uA reference into every line, holds the ramp master through standby, boosts the heavy lines at wake-up |
-| column | SPICE | vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn | pixel, load and comparator with the column-line wire |
+| bias | xschem | vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator | mirrors the 1 uA reference into every line, holds the ramp master through standby, boosts the heavy lines at wake-up; vbn feeds the column loads and vbn_comparator the comparators, so that 64 comparators switching together do not move the loads' line |
+| column | SPICE | vdd vss rst_b sel_b pd vramp az az_b cmp vbn vcasn vbn_comparator | pixel, load and comparator with the column-line wire |
 | ramp_gen | SPICE | vdd vss vramp unit_en0..15 trim0..2 swreset swoffset en fast_start, bias lines | ramp_core, ramp_ctrl, ramp_buffer and the kit cells that bring each digital input in |
 | aarampcolumn | SPICE | per-block supplies, iref, row controls, pd0..3, compare0..3 | bias, ramp_gen and four columns with their kit-cell drivers, as the convert bench uses them |
 | reset_driver | SPICE | vdd vss in out | the row's pixel reset driver: a kit buffer that releases the row line through about 80 kOhm into 0.3 pF, so that each reset switch's channel charge drains to VDD |
 | row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
 
-The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 11, from `make knee`, which runs the convert bench at tt with k = 0 and rounds the coarse codes' offset from the two-slope law (10.8 LSB).
+The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 7, from `make knee`, which runs the convert bench at tt with k = 0 (`signoff sim signoff/aarampcolumn.toml convert --corner tt --at knee=0 --samples 0`, schematic netlists with ramp_core extracted) and rounds the coarse codes' offset from the two-slope law: 6.727 LSB on commit f875b59, after the last change to the comparator. Derive it again with `make knee` after any change to the comparator, the bias cell or the ramp.
 
 ## Results
 
