@@ -163,9 +163,16 @@ Bphoto_p1_further pd_p1_further vss i={60*photodiode_cap/window}*v(level_p1_c2)*
 * vramp bus across the 60 further columns, 10 fF each (estimate)
 Cw_vramp_bus xtop.vramp vss 600f
 
-* Clock, reset and enable with 100 ps edges through 50 Ohm
-Vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-Rclock clock_source clock 50
+* Clock in the logic's own domain, rising at 5.1 and falling at 10.1 ns
+* Generate the clock digitally, not from a pulse source: the 100 ps edges of a
+* pulse cut the analog time step every 5 ns, about 94,000 time points a run
+* against 35,000. The edges fall where the pulse's crossings reached the logic.
+Vclock_control clock_control 0 0
+aclock clock_control d_clock clock_oscillator
+.model clock_oscillator d_osc cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=0
++ rise_delay=100p fall_delay=100p
+
+* Reset and enable with 100 ps edges through 50 Ohm
 Vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
 Rreset reset_source reset_n 50
 Venable enable_source 0 pwl(0 0 50n 0 50.1n {vdd})
@@ -188,9 +195,9 @@ Vtrim_select0 trim_select0 0 0
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/convert_logic"]
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
-abridge_in [clock reset_n enable knee4 knee3 knee2 knee1 knee0 trim_select2 trim_select1 trim_select0
+abridge_in [reset_n enable knee4 knee3 knee2 knee1 knee0 trim_select2 trim_select1 trim_select0
 + compare3 compare2 compare1 compare0]
-+ [d_clock d_reset_n d_enable d_knee4 d_knee3 d_knee2 d_knee1 d_knee0 d_trim_select2 d_trim_select1 d_trim_select0
++ [d_reset_n d_enable d_knee4 d_knee3 d_knee2 d_knee1 d_knee0 d_trim_select2 d_trim_select1 d_trim_select0
 + d_compare3 d_compare2 d_compare1 d_compare0] to_logic
 alogic [d_clock d_reset_n d_enable d_knee4 d_knee3 d_knee2 d_knee1 d_knee0 d_trim_select2 d_trim_select1 d_trim_select0
 + d_compare3 d_compare2 d_compare1 d_compare0]
@@ -223,7 +230,9 @@ save xtop.vbn xtop.vbn_comparator further_col cmp_further
 
 * First pass: the first row, and the second row's select until its light
 stop when time > 12.385u
-tran 1n 33.6u 0 2n
+* Hold the step to 1 ns: at 2 ns the knee error moved by 0.4 LSB against runs
+* at finer steps, and at 1 ns it stays within 0.02 LSB of them
+tran 1n 33.6u 0 1n
 
 * Check the schedule that the light windows assume (each pixel row is first
 * selected once while the block wakes)

@@ -6,7 +6,8 @@ Ramp generator through one conversion: slope ratio, segment INL, range and trim
 * The buffer drives 64 comparator input stages: 4 complete comparators (auto-zeroed
 * before the conversion on a fixed column level) and 60 stand-ins of the same size,
 * each Cr (100 fF cap_mim_m3_1) in series with its summing node's 100 fF Cp to ground.
-* The run is repeated at trim codes 4 (the rows), 0 and 7 (information).
+* The run is repeated at trim codes 4 (the rows), 0 and 7 (information, at a
+* 10 ns step); a mismatch sample runs code 4 alone, at a 10 ns step.
 
 .include $ROOT/spice/ramp_gen.spice
 
@@ -15,6 +16,9 @@ Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 1
 Vground vss 0 0
 Iref vdd iref 1u
+
+* Mismatch flag, read by the control section
+Vmismatch mismatch_flag 0 {MC_MM_SWITCH}
 
 * Bias cell
 Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
@@ -293,8 +297,18 @@ let code = vector(3)
 let code[0] = 4
 let code[1] = 0
 let code[2] = 7
+* Run the trim range at the nominal corner alone, since the mismatch samples
+* judge code 4 only and CI's time allows one short transient a sample
+let sample = @vmismatch[dc] gt 0.5
+let runs = 3 - 2*sample
 let run = 0
-while run < 3
+while run < runs
+  * Take a 10 ns step where only the slope ratio is read (a sample, and trim
+  * codes 0 and 7): the ratio moved by 1e-5 against 2 ns
+  let step = 10e-9
+  if run = 0 & sample = 0
+    let step = 2e-9
+  end
   * Set the trim code
   let bit0 = 0
   let bit1 = 0
@@ -310,7 +324,7 @@ while run < 3
   alter vtrim0 dc = $&bit0
   alter vtrim1 dc = $&bit1
   alter vtrim2 dc = $&bit2
-  tran 2n 9860n 0 2n
+  tran $&step 9860n 0 $&step
   linearize v(vramp)
   let t = time
   let v = v(vramp)
@@ -344,7 +358,7 @@ while run < 3
 end
 * Check each run before printing
 let run = 0
-while run < 3
+while run < runs
   let this_code = code[run]
   if slope_fine[run] >= -1e3
     echo "run at trim code $&this_code: no falling fine segment"
@@ -373,14 +387,18 @@ let inl_fine_mid = inl_fine[0]
 let inl_coarse_mid = inl_coarse[0]
 let top_mid = top[0]
 let bottom_mid = bottom[0]
-echo "fine slope $&fine_mv_us mV/us, coarse over fine at trim codes 4, 0, 7: $&ratio"
 echo "slope_ratio = $&ratio_mid"
 echo "inl_fine_lsb = $&inl_fine_mid"
 echo "inl_coarse_lsb = $&inl_coarse_mid"
 echo "fine_slope_mv_us = $&fine_mv_us"
 echo "ramp_top_v = $&top_mid"
 echo "ramp_bottom_v = $&bottom_mid"
-echo "slope_ratio_code0 = $&ratio_code0"
-echo "slope_ratio_code7 = $&ratio_code7"
+if runs = 3
+  echo "fine slope $&fine_mv_us mV/us, coarse over fine at trim codes 4, 0, 7: $&ratio"
+  echo "slope_ratio_code0 = $&ratio_code0"
+  echo "slope_ratio_code7 = $&ratio_code7"
+else
+  echo "fine slope $&fine_mv_us mV/us, coarse over fine at trim code 4: $&ratio_mid (mismatch sample)"
+end
 .endc
 .end

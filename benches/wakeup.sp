@@ -94,195 +94,13 @@ Xprobe vdd_probe vss probe_col vramp probe_az probe_az_b probe_cmp vbn_comparato
 * mid-range. Their comparators stay in auto-zero from en on, the heavier load on vramp; left to
 * the row, all 63 would trip together in the offset conversion and kick vbn_comparator.
 Vload_col load_col_source 0 {0.5*vdd}
-Rload_col0 load_col_source load_col0 1k
-Xload0 load_col0 vbn vcasn vss column_load
-Xload_comparator0 vdd_load vss load_col0 vramp probe_az probe_az_b load_cmp0 vbn_comparator comparator
-Rload_col1 load_col_source load_col1 1k
-Xload1 load_col1 vbn vcasn vss column_load
-Xload_comparator1 vdd_load vss load_col1 vramp probe_az probe_az_b load_cmp1 vbn_comparator comparator
-Rload_col2 load_col_source load_col2 1k
-Xload2 load_col2 vbn vcasn vss column_load
-Xload_comparator2 vdd_load vss load_col2 vramp probe_az probe_az_b load_cmp2 vbn_comparator comparator
-Rload_col3 load_col_source load_col3 1k
-Xload3 load_col3 vbn vcasn vss column_load
-Xload_comparator3 vdd_load vss load_col3 vramp probe_az probe_az_b load_cmp3 vbn_comparator comparator
-Rload_col4 load_col_source load_col4 1k
-Xload4 load_col4 vbn vcasn vss column_load
-Xload_comparator4 vdd_load vss load_col4 vramp probe_az probe_az_b load_cmp4 vbn_comparator comparator
-Rload_col5 load_col_source load_col5 1k
-Xload5 load_col5 vbn vcasn vss column_load
-Xload_comparator5 vdd_load vss load_col5 vramp probe_az probe_az_b load_cmp5 vbn_comparator comparator
-Rload_col6 load_col_source load_col6 1k
-Xload6 load_col6 vbn vcasn vss column_load
-Xload_comparator6 vdd_load vss load_col6 vramp probe_az probe_az_b load_cmp6 vbn_comparator comparator
-Rload_col7 load_col_source load_col7 1k
-Xload7 load_col7 vbn vcasn vss column_load
-Xload_comparator7 vdd_load vss load_col7 vramp probe_az probe_az_b load_cmp7 vbn_comparator comparator
-Rload_col8 load_col_source load_col8 1k
-Xload8 load_col8 vbn vcasn vss column_load
-Xload_comparator8 vdd_load vss load_col8 vramp probe_az probe_az_b load_cmp8 vbn_comparator comparator
-Rload_col9 load_col_source load_col9 1k
-Xload9 load_col9 vbn vcasn vss column_load
-Xload_comparator9 vdd_load vss load_col9 vramp probe_az probe_az_b load_cmp9 vbn_comparator comparator
-Rload_col10 load_col_source load_col10 1k
-Xload10 load_col10 vbn vcasn vss column_load
-Xload_comparator10 vdd_load vss load_col10 vramp probe_az probe_az_b load_cmp10 vbn_comparator comparator
-Rload_col11 load_col_source load_col11 1k
-Xload11 load_col11 vbn vcasn vss column_load
-Xload_comparator11 vdd_load vss load_col11 vramp probe_az probe_az_b load_cmp11 vbn_comparator comparator
-Rload_col12 load_col_source load_col12 1k
-Xload12 load_col12 vbn vcasn vss column_load
-Xload_comparator12 vdd_load vss load_col12 vramp probe_az probe_az_b load_cmp12 vbn_comparator comparator
-Rload_col13 load_col_source load_col13 1k
-Xload13 load_col13 vbn vcasn vss column_load
-Xload_comparator13 vdd_load vss load_col13 vramp probe_az probe_az_b load_cmp13 vbn_comparator comparator
-Rload_col14 load_col_source load_col14 1k
-Xload14 load_col14 vbn vcasn vss column_load
-Xload_comparator14 vdd_load vss load_col14 vramp probe_az probe_az_b load_cmp14 vbn_comparator comparator
-Rload_col15 load_col_source load_col15 1k
-Xload15 load_col15 vbn vcasn vss column_load
-Xload_comparator15 vdd_load vss load_col15 vramp probe_az probe_az_b load_cmp15 vbn_comparator comparator
-Rload_col16 load_col_source load_col16 1k
-Xload16 load_col16 vbn vcasn vss column_load
-Xload_comparator16 vdd_load vss load_col16 vramp probe_az probe_az_b load_cmp16 vbn_comparator comparator
-Rload_col17 load_col_source load_col17 1k
-Xload17 load_col17 vbn vcasn vss column_load
-Xload_comparator17 vdd_load vss load_col17 vramp probe_az probe_az_b load_cmp17 vbn_comparator comparator
-Rload_col18 load_col_source load_col18 1k
-Xload18 load_col18 vbn vcasn vss column_load
-Xload_comparator18 vdd_load vss load_col18 vramp probe_az probe_az_b load_cmp18 vbn_comparator comparator
-Rload_col19 load_col_source load_col19 1k
-Xload19 load_col19 vbn vcasn vss column_load
-Xload_comparator19 vdd_load vss load_col19 vramp probe_az probe_az_b load_cmp19 vbn_comparator comparator
-Rload_col20 load_col_source load_col20 1k
-Xload20 load_col20 vbn vcasn vss column_load
-Xload_comparator20 vdd_load vss load_col20 vramp probe_az probe_az_b load_cmp20 vbn_comparator comparator
-Rload_col21 load_col_source load_col21 1k
-Xload21 load_col21 vbn vcasn vss column_load
-Xload_comparator21 vdd_load vss load_col21 vramp probe_az probe_az_b load_cmp21 vbn_comparator comparator
-Rload_col22 load_col_source load_col22 1k
-Xload22 load_col22 vbn vcasn vss column_load
-Xload_comparator22 vdd_load vss load_col22 vramp probe_az probe_az_b load_cmp22 vbn_comparator comparator
-Rload_col23 load_col_source load_col23 1k
-Xload23 load_col23 vbn vcasn vss column_load
-Xload_comparator23 vdd_load vss load_col23 vramp probe_az probe_az_b load_cmp23 vbn_comparator comparator
-Rload_col24 load_col_source load_col24 1k
-Xload24 load_col24 vbn vcasn vss column_load
-Xload_comparator24 vdd_load vss load_col24 vramp probe_az probe_az_b load_cmp24 vbn_comparator comparator
-Rload_col25 load_col_source load_col25 1k
-Xload25 load_col25 vbn vcasn vss column_load
-Xload_comparator25 vdd_load vss load_col25 vramp probe_az probe_az_b load_cmp25 vbn_comparator comparator
-Rload_col26 load_col_source load_col26 1k
-Xload26 load_col26 vbn vcasn vss column_load
-Xload_comparator26 vdd_load vss load_col26 vramp probe_az probe_az_b load_cmp26 vbn_comparator comparator
-Rload_col27 load_col_source load_col27 1k
-Xload27 load_col27 vbn vcasn vss column_load
-Xload_comparator27 vdd_load vss load_col27 vramp probe_az probe_az_b load_cmp27 vbn_comparator comparator
-Rload_col28 load_col_source load_col28 1k
-Xload28 load_col28 vbn vcasn vss column_load
-Xload_comparator28 vdd_load vss load_col28 vramp probe_az probe_az_b load_cmp28 vbn_comparator comparator
-Rload_col29 load_col_source load_col29 1k
-Xload29 load_col29 vbn vcasn vss column_load
-Xload_comparator29 vdd_load vss load_col29 vramp probe_az probe_az_b load_cmp29 vbn_comparator comparator
-Rload_col30 load_col_source load_col30 1k
-Xload30 load_col30 vbn vcasn vss column_load
-Xload_comparator30 vdd_load vss load_col30 vramp probe_az probe_az_b load_cmp30 vbn_comparator comparator
-Rload_col31 load_col_source load_col31 1k
-Xload31 load_col31 vbn vcasn vss column_load
-Xload_comparator31 vdd_load vss load_col31 vramp probe_az probe_az_b load_cmp31 vbn_comparator comparator
-Rload_col32 load_col_source load_col32 1k
-Xload32 load_col32 vbn vcasn vss column_load
-Xload_comparator32 vdd_load vss load_col32 vramp probe_az probe_az_b load_cmp32 vbn_comparator comparator
-Rload_col33 load_col_source load_col33 1k
-Xload33 load_col33 vbn vcasn vss column_load
-Xload_comparator33 vdd_load vss load_col33 vramp probe_az probe_az_b load_cmp33 vbn_comparator comparator
-Rload_col34 load_col_source load_col34 1k
-Xload34 load_col34 vbn vcasn vss column_load
-Xload_comparator34 vdd_load vss load_col34 vramp probe_az probe_az_b load_cmp34 vbn_comparator comparator
-Rload_col35 load_col_source load_col35 1k
-Xload35 load_col35 vbn vcasn vss column_load
-Xload_comparator35 vdd_load vss load_col35 vramp probe_az probe_az_b load_cmp35 vbn_comparator comparator
-Rload_col36 load_col_source load_col36 1k
-Xload36 load_col36 vbn vcasn vss column_load
-Xload_comparator36 vdd_load vss load_col36 vramp probe_az probe_az_b load_cmp36 vbn_comparator comparator
-Rload_col37 load_col_source load_col37 1k
-Xload37 load_col37 vbn vcasn vss column_load
-Xload_comparator37 vdd_load vss load_col37 vramp probe_az probe_az_b load_cmp37 vbn_comparator comparator
-Rload_col38 load_col_source load_col38 1k
-Xload38 load_col38 vbn vcasn vss column_load
-Xload_comparator38 vdd_load vss load_col38 vramp probe_az probe_az_b load_cmp38 vbn_comparator comparator
-Rload_col39 load_col_source load_col39 1k
-Xload39 load_col39 vbn vcasn vss column_load
-Xload_comparator39 vdd_load vss load_col39 vramp probe_az probe_az_b load_cmp39 vbn_comparator comparator
-Rload_col40 load_col_source load_col40 1k
-Xload40 load_col40 vbn vcasn vss column_load
-Xload_comparator40 vdd_load vss load_col40 vramp probe_az probe_az_b load_cmp40 vbn_comparator comparator
-Rload_col41 load_col_source load_col41 1k
-Xload41 load_col41 vbn vcasn vss column_load
-Xload_comparator41 vdd_load vss load_col41 vramp probe_az probe_az_b load_cmp41 vbn_comparator comparator
-Rload_col42 load_col_source load_col42 1k
-Xload42 load_col42 vbn vcasn vss column_load
-Xload_comparator42 vdd_load vss load_col42 vramp probe_az probe_az_b load_cmp42 vbn_comparator comparator
-Rload_col43 load_col_source load_col43 1k
-Xload43 load_col43 vbn vcasn vss column_load
-Xload_comparator43 vdd_load vss load_col43 vramp probe_az probe_az_b load_cmp43 vbn_comparator comparator
-Rload_col44 load_col_source load_col44 1k
-Xload44 load_col44 vbn vcasn vss column_load
-Xload_comparator44 vdd_load vss load_col44 vramp probe_az probe_az_b load_cmp44 vbn_comparator comparator
-Rload_col45 load_col_source load_col45 1k
-Xload45 load_col45 vbn vcasn vss column_load
-Xload_comparator45 vdd_load vss load_col45 vramp probe_az probe_az_b load_cmp45 vbn_comparator comparator
-Rload_col46 load_col_source load_col46 1k
-Xload46 load_col46 vbn vcasn vss column_load
-Xload_comparator46 vdd_load vss load_col46 vramp probe_az probe_az_b load_cmp46 vbn_comparator comparator
-Rload_col47 load_col_source load_col47 1k
-Xload47 load_col47 vbn vcasn vss column_load
-Xload_comparator47 vdd_load vss load_col47 vramp probe_az probe_az_b load_cmp47 vbn_comparator comparator
-Rload_col48 load_col_source load_col48 1k
-Xload48 load_col48 vbn vcasn vss column_load
-Xload_comparator48 vdd_load vss load_col48 vramp probe_az probe_az_b load_cmp48 vbn_comparator comparator
-Rload_col49 load_col_source load_col49 1k
-Xload49 load_col49 vbn vcasn vss column_load
-Xload_comparator49 vdd_load vss load_col49 vramp probe_az probe_az_b load_cmp49 vbn_comparator comparator
-Rload_col50 load_col_source load_col50 1k
-Xload50 load_col50 vbn vcasn vss column_load
-Xload_comparator50 vdd_load vss load_col50 vramp probe_az probe_az_b load_cmp50 vbn_comparator comparator
-Rload_col51 load_col_source load_col51 1k
-Xload51 load_col51 vbn vcasn vss column_load
-Xload_comparator51 vdd_load vss load_col51 vramp probe_az probe_az_b load_cmp51 vbn_comparator comparator
-Rload_col52 load_col_source load_col52 1k
-Xload52 load_col52 vbn vcasn vss column_load
-Xload_comparator52 vdd_load vss load_col52 vramp probe_az probe_az_b load_cmp52 vbn_comparator comparator
-Rload_col53 load_col_source load_col53 1k
-Xload53 load_col53 vbn vcasn vss column_load
-Xload_comparator53 vdd_load vss load_col53 vramp probe_az probe_az_b load_cmp53 vbn_comparator comparator
-Rload_col54 load_col_source load_col54 1k
-Xload54 load_col54 vbn vcasn vss column_load
-Xload_comparator54 vdd_load vss load_col54 vramp probe_az probe_az_b load_cmp54 vbn_comparator comparator
-Rload_col55 load_col_source load_col55 1k
-Xload55 load_col55 vbn vcasn vss column_load
-Xload_comparator55 vdd_load vss load_col55 vramp probe_az probe_az_b load_cmp55 vbn_comparator comparator
-Rload_col56 load_col_source load_col56 1k
-Xload56 load_col56 vbn vcasn vss column_load
-Xload_comparator56 vdd_load vss load_col56 vramp probe_az probe_az_b load_cmp56 vbn_comparator comparator
-Rload_col57 load_col_source load_col57 1k
-Xload57 load_col57 vbn vcasn vss column_load
-Xload_comparator57 vdd_load vss load_col57 vramp probe_az probe_az_b load_cmp57 vbn_comparator comparator
-Rload_col58 load_col_source load_col58 1k
-Xload58 load_col58 vbn vcasn vss column_load
-Xload_comparator58 vdd_load vss load_col58 vramp probe_az probe_az_b load_cmp58 vbn_comparator comparator
-Rload_col59 load_col_source load_col59 1k
-Xload59 load_col59 vbn vcasn vss column_load
-Xload_comparator59 vdd_load vss load_col59 vramp probe_az probe_az_b load_cmp59 vbn_comparator comparator
-Rload_col60 load_col_source load_col60 1k
-Xload60 load_col60 vbn vcasn vss column_load
-Xload_comparator60 vdd_load vss load_col60 vramp probe_az probe_az_b load_cmp60 vbn_comparator comparator
-Rload_col61 load_col_source load_col61 1k
-Xload61 load_col61 vbn vcasn vss column_load
-Xload_comparator61 vdd_load vss load_col61 vramp probe_az probe_az_b load_cmp61 vbn_comparator comparator
-Rload_col62 load_col_source load_col62 1k
-Xload62 load_col62 vbn vcasn vss column_load
-Xload_comparator62 vdd_load vss load_col62 vramp probe_az probe_az_b load_cmp62 vbn_comparator comparator
+* One load and one comparator with m=63 stand for the 63 columns. Identical
+* columns at one level act as one, and this bench runs no mismatch samples, so
+* one draw for all is what it models; 63 separate instances gave the same
+* wake-up within 0.3 ns at ss_cold and took five times as long.
+Rload_col load_col_source load_col {1k/63}
+Xload load_col vbn vcasn vss column_load m=63
+Xload_comparator vdd_load vss load_col vramp probe_az probe_az_b load_cmp vbn_comparator comparator m=63
 
 .control
 set num_threads=1

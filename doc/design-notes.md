@@ -43,8 +43,8 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | Releasing the reset 8 clocks earlier in its phase did not help (0.64 mV at ff_hot with L=0.5) | The lift decays too slowly for 80 ns to matter. | Not used; the timing of the row sequencer is unchanged. |
 | The column load left its 2% band at a column of 0.21 to 0.26 V; at 0.20 V its current was 2.9 to 6.8% under its value at the reset level (ss_hot and ff_hot worst) | The W=1 L=1 cascode sat in strong inversion, so at a column of 0.20 V it entered triode and took the sink's drain from 0.15 V down to 0.11 V, where the W=6 L=2 sink loses current steeply. vcasn is shared and stays as it is. | First attempt, a wider cascode on the same sink (next row). |
 | With the best wider cascode, W=3 L=0.5 of W=2 to 8 and L=0.5 to 1, the load was still 2.0% low at a column of 0.20 V at ss_hot (W=4 L=0.5 2.05%, W=8 L=1 2.25%) | The single W=6 L=2 sink loses 2.0% of its current between a drain of 0.3 V and 0.2 V on its own. | Second attempt: the sink is two W=12 L=2 nf=6 in series, six stacks of two reference fingers, which copy the reference as before but lose 1.2% over the same drain range, under the W=3 L=0.5 cascode. pixel_dc on the schematic gives 0.47 to 1.32% at the five corners and the four crossings (ss_hot worst), against the limit of 2%. The sink's gate area on vbn grows from 12 to 48 um2 a column. |
-| Wake-up rose from 0.94 to 1.15 us at ss_cold (1.17 us at tt, 1.20 us at ss_hot in the wakeup bench on the schematic), over the 1 us stretch goal, while the 2 us limit holds | The stacked sink puts 48 um2 of gate a column on vbn instead of 12, so vbn settles later at wake-up, and the probe comparator, whose tail and sink sit on vbn, took 1.15 us to settle against 0.71 us. | Open. A bias line of the column loads' own needs its fast start sized for that gate. |
-| With the pixel mended, the convert bench at ss_hot (schematic) still showed every column line rising together: 0.15 to 0.26 mV over the first 0.4 us of the signal conversion, near 0.5 mV at 0.7 us after the first trips, and 0.28 to 0.45 mV (0.6 to 0.9 LSB) at the last count, where the first cut fell 2.35 to 2.46 mV | vbn, which the column loads share with the comparator tails and second-stage sinks, recovers from the comparators' swing at the signal lead and dips at each trip (finding W1 of the design review, section Review of the whole circuit). The column_drift deck, whose ramp is held so that nothing trips, sees vbn and vcasn move less than 5 uV; with a running ramp and two columns, vbn dips 0.2 to 0.3 mV at the trips. | Open, for the bias distribution: the column loads and the comparators on separate lines. |
+| Wake-up rose from 0.94 to 1.15 us at ss_cold (1.17 us at tt, 1.20 us at ss_hot in the wakeup bench on the schematic), over the 1 us stretch goal, while the 2 us limit holds | The stacked sink puts 48 um2 of gate a column on vbn instead of 12, so vbn settles later at wake-up, and the probe comparator, whose tail and sink sit on vbn, took 1.15 us to settle against 0.71 us. | The comparators take vbn_comparator, a line of their own (see the flat-field row below), so the probe comparator no longer waits for the loads' gate on vbn. CI's run of the wakeup bench on commit 85e31ed (schematic, ramp_core extracted) gives 0.734 us at ff_cold to 0.957 us at ss_cold. |
+| With the pixel mended, the convert bench at ss_hot (schematic) still showed every column line rising together: 0.15 to 0.26 mV over the first 0.4 us of the signal conversion, near 0.5 mV at 0.7 us after the first trips, and 0.28 to 0.45 mV (0.6 to 0.9 LSB) at the last count, where the first cut fell 2.35 to 2.46 mV | vbn, which the column loads share with the comparator tails and second-stage sinks, recovers from the comparators' swing at the signal lead and dips at each trip (finding W1 of the design review, section Review of the whole circuit). The column_drift deck, whose ramp is held so that nothing trips, sees vbn and vcasn move less than 5 uV; with a running ramp and two columns, vbn dips 0.2 to 0.3 mV at the trips. | The column loads and the comparators on separate lines, vbn and vbn_comparator (flat-field row below). CI's run of the convert bench on commit 85e31ed (schematic, ramp_core extracted, flat field) prints column_drift_lsb of 0.296 at ff_cold to 0.467 at ss_hot, against the project's limit of 0.5. |
 | The first row after wake-up read a dark step of 3.9 to 6.9 mV (convert bench at ss_hot, ff_hot and tt, schematic), where later rows read under 1 mV | The pre-read reset in the bench's logic wrapper is released 0.46 us after enable, while vbn still wakes. The column then falls about 40 mV as the load current settles and takes the photodiode 5 mV down through the follower's gate (a short deck at tt), and the L=0.5 reset holds that offset until the row reads it. | Open, with the pre-read of the product's row logic: release it after the bias lines settle, late in the wake-up count. |
 | With the 60 further columns complete and lit like column 2, the convert bench at tt read 19 LSB of code error; vbn swung 55 mV and the comparator line 79 mV over a row, and every column line moved about 10 mV as 64 comparators switched together | The column loads shared vbn with the comparators' tails and second-stage sinks, whose drains swing rail to rail. | The comparators take a line of their own, vbn_comparator, from a second feed and diode in the bias cell, so no comparator device sits on the column loads' line; the comparator's second stage became an auto-zeroed inverter with no bias line (see Comparator). vbn then swings 1.5 mV and vbn_comparator 1.1 mV over a row, and the fine-segment codes are within 0.8 LSB (convert bench at tt with k = 0, schematic). |
 
@@ -59,6 +59,15 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | Knee levels placed by column-step interpolation missed by 3 to 40 counts | The pixel transfer depends on its history and level. | Probe the photodiode and column before each pixel's light, and correct the trials with fractional trip counts. |
 | The flat-field convert bench stopped at parsing ("Mismatch: 0 formal but 1 actual params") | ngspice passes m on an instance of the column subcircuit into its child subcircuits as a parameter, and an m on a kit cell breaks the parse of unrelated subcircuits. | The 60 further columns are their pixel, load and comparator, each with m=60, and their controls come from one larger kit cell each. |
 | The 60 further columns fell to 0 V in a bright row and kicked vcasn by 230 mV at the pixel reset | The kit's MIM subcircuit takes MF and mult for its mismatch only, so their photodiode held 1/60 of its charge. | Each further photodiode is one plate of 60 times the area. |
+
+## CI time
+
+| failure | cause | fix |
+| --- | --- | --- |
+| A clean-clone CI run on commit 85e31ed would have taken about 90 minutes on 8 cores, against 40 at most: each convert run took about 34 minutes | The clock came from a pulse source with 100 ps edges, which cut the analog time step every 5 ns: about 94,000 time points a run against 35,000. | The convert bench generates the clock in the logic's domain with a d_osc, its edges where the pulse's crossings reached the logic, and holds the step to 1 ns (at 2 ns the knee error moved 0.4 LSB). At tt the run takes 13.5 minutes, the knee error reads 6.738 against 6.727 LSB, and column_drift_lsb and column_power are unchanged (0.344 LSB, 19.71 uW). |
+| Each ramp mismatch sample took about 4 minutes | A sample ran all three trim codes at a 2 ns step, though the mismatch row judges code 4 alone. | A sample runs code 4 alone at a 10 ns step, whose slope ratio moved 1e-5 against 2 ns: 30 s against 82 s for that transient. The nominal run keeps code 4 at 2 ns for the INL rows and runs codes 0 and 7, whose slope ratio alone is printed, at 10 ns: 1.9675 and 2.0182 at ss_hot at either step. |
+| A 2 ns step in the comparator bench, tried to shorten its 505 runs of about 7.5 s each, moved knee_lsb by up to 0.11 LSB a sample against 1 ns (4 samples at tt), more than the row's sigma of 0.04 over the same samples | The output's fall is a few nanoseconds long, and the trip is read on it. | Not used: the bench keeps its 1 ns step. |
+| Each wakeup run took 12.5 minutes | The bench drew the 63 further columns' loads and comparators as 63 instances each. | One instance each with m=63, since the columns are identical and the bench runs no mismatch samples: 0.956 against 0.957 us at ss_cold, in 2.5 minutes. |
 
 ## Comparator
 
@@ -104,4 +113,4 @@ The bench integrates the current out of the comparator into vbn and into vramp o
 
 At every corner the charge after the change stays within 0.0002 fC on vbn and 0.001 fC on vramp. The noise bench (`signoff sim signoff/aarampcolumn.toml noise --corner ss_hot`, an estimate from .noise on the schematic) gives 222 uV rms in all, 175 uV of it from the comparator, at the longest trip-to-trip time.
 
-The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`, schematic) still meets its rows with the new comparator: 0.786 us at tt and 0.936 us at ss_cold, with the probe comparator's current settled by 0.62 and 0.72 us. The convert, ramp, psrr, stability, standby and pixel_dc benches were not run after the change. The knee pin k = 11 in the convert bench belongs to the first-cut comparator, whose knee error was about 7.4 LSB at tt against 3.1 LSB now, so `make knee` must derive it again before convert_typical and convert_corners mean anything.
+The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`, schematic) still meets its rows with the new comparator: 0.786 us at tt and 0.936 us at ss_cold, with the probe comparator's current settled by 0.62 and 0.72 us. The knee pin k = 11 of the first-cut comparator, whose knee error was about 7.4 LSB at tt against 3.1 LSB now, was derived again with `make knee` on the flat-field convert bench: 6.727 LSB on commit f875b59, so k = 7.
