@@ -110,12 +110,13 @@ Minor findings of the first review
      - 64 comparators tripping together kick the ramp by about one LSB; four columns cannot show it.
      - minor
      - A flat-field make target with 64 complete comparators, outside CI, recorded in the datasheet.
-     - not yet built, listed as flat_field in the pending list
+     - the convert bench itself carries the 60 further columns complete and lit like column 2, in CI (see W1)
    * - m5
      - The CI estimate divided the CPU total by 8, but one convert run is the critical path.
      - minor
      - The convert bench is budgeted at about 12 minutes at one corner.
-     - one convert run takes about 6 minutes at tt; the whole CI about 17 minutes on 8 cores
+     - one convert run with the flat field takes about 13.5 minutes at tt on a loaded machine; the whole CI
+       @X1@
 
 Second review and review of the first cut
 -----------------------------------------
@@ -195,3 +196,110 @@ Second review and review of the first cut
      - serious
      - The model-moving fault is the input pair drawn as nfet_01v8, which fails input_noise at ss_hot.
      - its fault entry; not yet built
+
+Review of the whole circuit
+---------------------------
+
+The first whole circuit (commit ceefb7a) was run in the scene a user meets: a flat field in which all 64
+comparators switch together, the leakage corner ff_hot, and 100 mismatch samples of the comparator. The result
+column gives the clean-clone CI run of `signoff run signoff/aarampcolumn.toml` on commit @COMMIT@, at the five
+corners, on the schematic netlists with ramp_core extracted, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result now
+   * - W1
+     - A flat field broke the conversion: with the 60 further comparators complete, vbn fell 12 mV at each of their
+       trips and every column line moved about 10 mV, since the column loads, the comparator tails and the
+       second-stage sinks shared vbn.
+     - serious
+     - The comparators take a line of their own, vbn_comparator, from a second feed and diode in the bias cell,
+       and the comparator's second stage is an inverter auto-zeroed behind a coupling capacitor, with no bias line.
+     - convert bench with the 60 further columns complete (one instance of each cell with m=60), lit like
+       column 2: @W1@
+   * - W2
+     - All four column lines drifted together during the signal conversion, -2.3 mV over 7.6 us at ss_hot. The
+       probes showed the bias lines still within 5 uV; the reset switch's channel charge, left above VDD on each
+       photodiode by the sharp release of the row reset, leaked back during the conversion.
+     - serious
+     - The row's reset_driver releases the reset line through about 80 kOhm into 0.3 pF, so the channel charge
+       drains to VDD while the switch still conducts.
+     - convert bench, column_drift row (at most 0.5 LSB): @W2@
+   * - W3
+     - The comparator's knee error 2 td2 - td1 spread by 0.23 to 0.26 LSB (1 sigma) from column to column,
+       because neither the second stage's trip point nor the first stage's settling was set.
+     - serious
+     - The second stage is zeroed (see W1), and a res_high_po shunt across the first stage's mirror lets it settle
+       on the ramp.
+     - comparator bench, 100 fixed-seed samples at every corner, comparator_knee_spread row (sigma at most
+       0.1666 LSB): @W3@
+   * - W4
+     - The knee error moves with the corner, so one pin leaves the coarse codes off at the extreme corners.
+     - serious
+     - None in the circuit: the model finds k at each corner and the datasheet gives the pin at each.
+     - model bench, knee_agreement and the DNL rows; not yet built, in the pending list
+   * - W5
+     - The reset pfet_01v8 at L=0.15 leaked about 0.7 nA at ff and 85 C, and bright columns rose 37 mV between
+       auto-zero and the signal conversion.
+     - serious
+     - A fifth corner, ff_hot, under every row, and a reset pfet_01v8 of W=0.42 L=0.5.
+     - pixel_hold bench, pixel_hold row (at most 100 mV/ms): @W5@
+   * - W6
+     - The column load left its 2% band at a column of 0.21 to 0.26 V, above 0.20 V.
+     - minor
+     - Its sink is two stacked W=12 L=2 devices under a W=3 L=0.5 cascode, which lose 1.2% between a drain of
+       0.3 and 0.2 V.
+     - pixel_dc bench, load_floor row (at most 2%): @W6@; and at the four crossings in CI's run of
+       `signoff run signoff/crossing.toml`: @W6X@
+
+Review of the plan after the whole circuit
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result now
+   * - X1
+     - Five corners, mismatch samples of the convert bench and a model bench that reran it would take CI past its
+       time.
+     - serious
+     - Three convert mismatch samples at tt (convert_mismatch row); the model's whole-circuit run will convert one
+       row about the knee only.
+     - .ci/run prints its time: @X1@
+   * - X2
+     - A comparator at 3 sigma within 0.5 LSB, added to the whole-number pin's rounding, can take a column's knee
+       DNL to about 1.0 of the fine step, and no row sees the sum.
+     - serious
+     - The budget stays 0.5 LSB; the datasheet will state the worst column's knee DNL at each corner.
+     - comparator bench row, as W3; the datasheet table is not yet written
+   * - X3
+     - A faster comparator or a new bias moves the knee error by several LSB, so the convert bench would judge the
+       circuit on a stale pin.
+     - serious
+     - `make knee` derives k again after each change to the comparator, the bias or the ramp; once the model
+       exists, the pin is the model's k at tt.
+     - `make knee` on commit f875b59, after the last change to the comparator: 6.727 LSB at tt, so k = 7 (it was
+       11 for the first-cut comparator); again on commit 76b0944, with the convert bench's digital clock: 6.738
+       LSB, k = 7; the model's pin row is not yet built
+   * - X4
+     - The comparator-slip fault fails a transistor row only, so it never shows a figure of the model moving.
+     - serious
+     - The model bench prints its own noise, held at 400 uV at ss_hot, and the slip gets a second fault entry.
+     - not yet built: the model and the fault fault_comparator_pair_nfet are in the pending list
+   * - X5
+     - A pre-read row by row would grow with the array and push ready past the wake-up limit.
+     - serious
+     - One pre-read pulse inside the wake-up count, applied to every row at once.
+     - not yet built: pixel_wake_preread is in the pending list; the pre-read lives in the convert bench's logic
+       wrapper

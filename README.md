@@ -41,7 +41,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
 
-The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 7, from `make knee`, which runs the convert bench at tt with k = 0 (`signoff sim signoff/aarampcolumn.toml convert --corner tt --at knee=0 --samples 0`, schematic netlists with ramp_core extracted) and rounds the coarse codes' offset from the two-slope law: 6.727 LSB on commit f875b59, after the last change to the comparator. Derive it again with `make knee` after any change to the comparator, the bias cell or the ramp.
+The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 7, from `make knee`, which runs the convert bench at tt with k = 0 (`signoff sim signoff/aarampcolumn.toml convert --corner tt --at knee=0 --samples 0`, schematic netlists with ramp_core extracted) and rounds the coarse codes' offset from the two-slope law: 6.738 LSB on commit 76b0944, with the convert bench as CI runs it (6.727 LSB on commit f875b59, after the last change to the comparator, with the former pulse clock). Derive it again with `make knee` after any change to the comparator, the bias cell or the ramp.
 
 ## Results
 
