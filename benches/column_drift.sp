@@ -29,7 +29,7 @@ Iref vdd_shared iref 1u
 * Bias cell, awake
 Ven en 0 {vdd}
 Vfast_start fast_start 0 0
-Xbias vdd_shared vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+Xbias vdd_shared vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 
 * Row controls from the bench through 50 Ohm into kit cells
 Vselect select_source 0 {vdd}
@@ -58,8 +58,8 @@ Vramp ramp_source 0 pwl(0 {0.8*vdd}
 Rramp ramp_source vramp 100
 
 * Two columns, one dark and one that integrated to mid-scale before the row
-Xcolumn0 vdd_column0 vss rst_b sel_b pd0 vramp az az_b cmp0 vbn vcasn column
-Xcolumn1 vdd_column1 vss rst_b sel_b pd1 vramp az az_b cmp1 vbn vcasn column
+Xcolumn0 vdd_column0 vss rst_b sel_b pd0 vramp az az_b cmp0 vbn vcasn vbn_comparator column
+Xcolumn1 vdd_column1 vss rst_b sel_b pd1 vramp az az_b cmp1 vbn vcasn vbn_comparator column
 XCpd0 pd0 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
 XCpd1 pd1 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
 .ic v(pd0)={vdd} v(pd1)={vdd - 0.25}
@@ -73,10 +73,12 @@ xpixel_idle1 vdd_column1 vss vss vdd_column1 xcolumn1.col pd_idle1 pixel
 Cw_rows0 xcolumn0.col vss 180f
 Cw_rows1 xcolumn1.col vss 180f
 
-* Gate load of 62 further columns on the bias lines: column load, comparator
-* tail and second-stage sink on vbn (40 um at L=2 each), load cascode on vcasn
-XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2480 nf=1240 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* Gate load of 62 further columns on the bias lines: the load's stacked sink
+* on vbn (24 um at L=2 each), its cascode on vcasn, and the comparator's tail
+* and foot device on vbn_comparator (18 um at L=2 each)
+XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1488 nf=744 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 XM_vcasn_load vss vcasn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=186 nf=62 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM_vbn_comparator_load vss vbn_comparator vss vss sky130_fd_pr__nfet_01v8 L=2 W=1116 nf=558 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 .control
 set num_threads=1

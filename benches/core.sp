@@ -15,7 +15,7 @@ Vground vss 0 0
 Iref vdd iref 1u
 
 * Bias cell
-Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 
 * Digital inputs: 100 ps edges, 100 Ohm source resistance
 * Times in ns: fast start ends 1000, reset opens 2000, fine units 2050, coarse units 7170, end 9730.

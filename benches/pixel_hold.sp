@@ -33,7 +33,7 @@ Iref vdd iref 1u
 * Bias cell, awake
 Ven en 0 {vdd}
 Vfast_start fast_start 0 0
-Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff bias
+Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn_comparator bias
 
 * Row held selected, reset released once through the row reset driver
 Vselect select_source 0 {vdd}

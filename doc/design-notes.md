@@ -47,6 +47,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | With the pixel mended, the convert bench at ss_hot (schematic) still showed every column line rising together: 0.15 to 0.26 mV over the first 0.4 us of the signal conversion, near 0.5 mV at 0.7 us after the first trips, and 0.28 to 0.45 mV (0.6 to 0.9 LSB) at the last count, where the first cut fell 2.35 to 2.46 mV | vbn, which the column loads share with the comparator tails and second-stage sinks, recovers from the comparators' swing at the signal lead and dips at each trip (finding W1 of the design review, section Review of the whole circuit). The column_drift deck, whose ramp is held so that nothing trips, sees vbn and vcasn move less than 5 uV; with a running ramp and two columns, vbn dips 0.2 to 0.3 mV at the trips. | The column loads and the comparators on separate lines, vbn and vbn_comparator (flat-field row below). CI's run of the convert bench on commit 85e31ed (schematic, ramp_core extracted, flat field) prints column_drift_lsb of 0.296 at ff_cold to 0.467 at ss_hot, against the project's limit of 0.5. |
 | The first row after wake-up read a dark step of 3.9 to 6.9 mV (convert bench at ss_hot, ff_hot and tt, schematic), where later rows read under 1 mV | The pre-read reset in the bench's logic wrapper is released 0.46 us after enable, while vbn still wakes. The column then falls about 40 mV as the load current settles and takes the photodiode 5 mV down through the follower's gate (a short deck at tt), and the L=0.5 reset holds that offset until the row reads it. | Open, with the pre-read of the product's row logic: release it after the bias lines settle, late in the wake-up count. |
 | With the 60 further columns complete and lit like column 2, the convert bench at tt read 19 LSB of code error; vbn swung 55 mV and the comparator line 79 mV over a row, and every column line moved about 10 mV as 64 comparators switched together | The column loads shared vbn with the comparators' tails and second-stage sinks, whose drains swing rail to rail. | The comparators take a line of their own, vbn_comparator, from a second feed and diode in the bias cell, so no comparator device sits on the column loads' line; the comparator's second stage became an auto-zeroed inverter with no bias line (see Comparator). vbn then swings 1.5 mV and vbn_comparator 1.1 mV over a row, and the fine-segment codes are within 0.8 LSB (convert bench at tt with k = 0, schematic). |
+| CI's run on commit 0d228a9 stopped at the pixel_hold bench ("Too few parameters for subcircuit type bias"), and the core bench and the column_drift deck would have stopped the same way | The bias cell gained its vbn_comparator port after these three decks were last run, and only the benches that use the comparator were run again. | The three decks take the port. The column_drift deck's stand-ins for the 62 further columns follow the new cells: the stacked sink on vbn, the cascode on vcasn, the comparator's tail and foot device on vbn_comparator. It reads 0.055 LSB at ss_hot (`make column-drift CORNER=ss_hot`, schematic), pixel_hold 23.1 mV/ms at ff_hot, and core_inl 0.063 LSB at ss_hot on the extracted core. |
 
 ## Row logic and the convert bench
 
@@ -86,6 +87,7 @@ The comparator bench (benches/comparator.sp) runs one complete comparator from t
 | The noise bench could no longer find the trip: its sweep of the summing node left cmp fixed | In DC the coupling capacitor isolates the second stage, whose input the bench holds through 10 GOhm | The bench balances the first stage on the summing node, then sweeps the held second-stage input until cmp crosses VDD/2 |
 | A failed trip measure in the noise bench ended the run with an ngspice error rather than its own message | The measure's vector was never defined, so the check against 0 could not run | Each trip vector is set to 0 before its measure |
 | The row as first written (statistic 3sigma, max 0.5) can never pass | signoff's 3sigma statistic judges the mean plus and minus 3 sigma, and the knee error itself is 2.5 to 4 LSB | The row holds the sigma at 0.1666 LSB, which is 3 sigma within 0.5 LSB |
+| CI's run on commit 0d228a9 judged comparator_knee_spread at tt alone, though the row is held at every corner | A sample row without a corners key runs at the typical corner only. | The row names all five corners, so CI runs 100 samples at each. |
 | The standby current rose from 0.82 to 3.81 uA (standby bench at ff_cold and 85 C, schematic) | In standby the inverter's input floats on its coupling capacitor and rests near its trip point, where the inverter draws 2.9 uA. | A foot device on vbn under the inverter's nfet opens the inverter while en is low; awake it passes up to 4 uA and sits in triode at the inverter's 1.8 uA trip current. |
 
 The knee error still follows the comparator current. At tt it falls from 3.31 to 2.97 LSB as the tail goes from 4 to 6 uA, and the current varies by about 5% (1 sigma) over the samples, mostly from the bias cell, so this part of the spread is common to the columns of one part.
