@@ -3,7 +3,8 @@ Design review
 
 The plan of aarampcolumn was reviewed before any circuit existed, then again after the first cut of the column
 cells and the buffer. This table keeps each fault that the reviews found, how the design closes it, and the test or
-run that shows it closed. The result column says what the last run gave, or why it has not run yet.
+run that shows it closed. The result column says what the last run gave, or why it has not run yet; unless it names another run, that is
+CI's clean-clone run on commit ba8821a, on the schematic netlists with ramp_core extracted where a bench holds it.
 
 Serious findings of the first review
 ------------------------------------
@@ -24,39 +25,39 @@ Serious findings of the first review
      - serious
      - The reset level is 0.80 VDD from a res_high_po divider, filtered below 1 kHz, with a fast-start switch.
      - ramp bench at ss_hot and ff_cold prints the ramp top and bottom; ramp_inl_fine and ramp_inl_coarse there
-     - met: ramp top and bottom 1.309 and 0.868 V at ss_hot, 1.600 and 0.989 V at ff_cold; INL at most 0.140 LSB
+     - met: ramp top and bottom 1.308 and 0.875 V at ss_hot, 1.600 and 1.001 V at ff_cold; INL at most 0.201 LSB
    * - R2
      - pfet_01v8 loads (threshold near 1.1 V at ss_cold) leave no headroom for a pair and its tail at 1.62 V.
      - serious
      - Every first stage and every PMOS load that sets a signal node is lvt; the buffer and reset driver use a
        folded-cascode input.
      - convert and ramp benches at ss_cold
-     - met: convert bench at ss_cold 3.169 LSB, ramp bench slope ratio 1.9993 at ss_cold
+     - met: convert bench at ss_cold 1.731 LSB, ramp bench slope ratio 1.9993 at ss_cold
    * - R3
      - With auto-zero closed each Cr is a full 100 fF to ground, so the buffer drives about 7 pF.
      - serious
      - The buffer is designed for 7 pF and its loop is measured in both auto-zero states.
      - stability bench, buffer_stability, at every corner
-     - met: 60.1 deg worst (reset driver at ff_cold), buffer 71.0 deg or more in both states, schematic
+     - met: 59.3 deg worst (reset driver at ff_hot), buffer 70.4 deg or more in both states
    * - R4
      - A SWOFFSET plate driven from VDD and a 10 MHz buffer give 37.5 dB of supply rejection against 36 dB.
      - serious
      - The SWOFFSET plate switches between VSS and Voff; buffer GBW at least 16 MHz.
      - psrr bench, ramp_psrr, at every corner, one value a held segment
-     - met: 58.7 to 60.7 dB over both held segments at four corners, schematic
+     - met: 54.3 to 56.4 dB over both held segments at the five corners, ramp_core extracted
    * - R5
      - nfet_01v8 flicker at the input size that the summing-node divider allows exceeds the noise row alone.
      - serious
      - The comparator's input pair is nfet_01v8_lvt.
      - noise bench at ss_hot, input_noise, comparator share printed apart
-     - met: 250.2 uV rms at the longest trip-to-trip time, schematic, .noise estimate, bias lines from the bias cell
+     - met: 210.2 uV rms at the longest trip-to-trip time, schematic, .noise estimate, bias lines from the bias cell
    * - R6
      - Pixel levels placed in column volts miss the knee band at ss and ff, because the LSB moves with the MIM.
      - serious
      - A first pass of the convert deck measures the slope and places the knee levels; the bench fails when no
        level lands in the knee band.
      - convert bench at every corner
-     - met: 2 to 3 of 4 knee levels land in the band at each corner
+     - met: 3 of 4 knee levels land in the band at each corner, 2 at ss_cold
    * - R7
      - .noise with auto-zero open sees the summing node pulled to 0 V by gmin; with it closed, the stage is in
        unity feedback.
@@ -71,13 +72,13 @@ Serious findings of the first review
      - The datasheet states the light level above which delta-reset sampling reads dark; twice full scale must
        give the full code.
      - convert bench, over-range level
-     - met: a step of 975 mV gives code 1023 at tt; the light level above which a pixel reads dark is not yet in a datasheet
+     - met: a step of 973 mV gives code 1023 at tt; the light level above which a pixel reads dark is not yet in a datasheet
    * - R9
      - An nfet_01v8 row select at 0.87 V of source bias drops the column reset to 0.78 V at ss_cold.
      - serious
      - Superseded by F2: the select moves to the follower's drain.
      - convert bench at ss_cold with low-light steps of 5 to 50 mV
-     - met: convert_corners 3.169 LSB at ss_cold with steps of about 9 and 39 mV
+     - met: convert_corners 1.731 LSB at ss_cold, with low-light steps of 9.1 and 33.0 mV converted within 0.9 LSB
 
 Minor findings of the first review
 ----------------------------------
@@ -95,7 +96,7 @@ Minor findings of the first review
      - The trim had no path to the coarse units, and 0.5% steps on 8 units gave 0.25% of ratio a step.
      - minor
      - Trim segments of the shared master steer onto the coarse group or to dump (see S3 and T2).
-     - ramp bench: ratio 1.965 at code 0 and 2.019 at code 7 at tt
+     - ramp bench: ratio 1.964 at code 0 and 2.018 at code 7 at tt
    * - m2
      - The reset driver could not settle 0.5 V to 50 uV in 48 clocks at a 60 ns time constant.
      - minor
@@ -105,7 +106,7 @@ Minor findings of the first review
      - A dark pixel's code is zero plus or minus noise, so half of the conversions clamp at 0.
      - minor
      - The output adds a pedestal of 16 codes.
-     - convert bench: dark pixels give codes 16 to 18 at tt
+     - convert bench: dark pixels give codes 14 and 15 at tt, 14 to 18 over the five corners, none clamped at 0
    * - m4
      - 64 comparators tripping together kick the ramp by about one LSB; four columns cannot show it.
      - minor
@@ -115,8 +116,9 @@ Minor findings of the first review
      - The CI estimate divided the CPU total by 8, but one convert run is the critical path.
      - minor
      - The convert bench is budgeted at about 12 minutes at one corner.
-     - one convert run with the flat field takes about 13.5 minutes at tt on a loaded machine; the whole CI
-       @X1@
+     - one convert run with the flat field takes about 12.5 minutes in CI; the whole of CI's run on commit
+       ba8821a took 2208 s (36.8 minutes) on 8 cores, with the convert bench's three samples last on the
+       critical path (see X1)
 
 Second review and review of the first cut
 -----------------------------------------
@@ -141,14 +143,14 @@ Second review and review of the first cut
      - serious
      - Buffer and reset driver from 0.72 V to VDD - 0.30 V, column load from 0.20 V, and a crossing run of each
        block's shortest bench outside CI.
-     - crossing run at four crossings: met; the column load holds within 2% at a column of 0.20 V (load_floor row,
-       0.47 to 1.32% on the schematic)
+     - crossing run at four crossings, in CI: met; the column load holds within 2% at a column of 0.20 V (load_floor
+       row, 0.47 to 1.32% at the five corners and the four crossings)
    * - S3
      - Separate fine and coarse masters put half their difference into the slope ratio: 3 sigma of 1.7% before
        the systematic error.
      - serious
      - One master for all sixteen units; trim as segments of that master.
-     - ramp bench, slope_ratio_mismatch: 1.9913 to 2.0029 over 48 samples
+     - ramp bench, slope_ratio_mismatch: 1.9882 to 2.0032 over 60 samples at the five corners
    * - S4
      - The knee-agreement row had no independent source for the comparator delays.
      - serious
@@ -175,7 +177,7 @@ Second review and review of the first cut
      - minor
      - The post script prints noise_uv at both the middle (2.3 us) and the longest (9.4 us) time, so the larger is
        judged.
-     - noise bench at ss_hot: 216.9 and 231.1 uV rms, the larger judged
+     - noise bench at ss_hot: 197.8 and 210.2 uV rms, the larger judged
    * - T1
      - The ramp's own knee step was counted in the transistor knee error only.
      - serious
@@ -185,12 +187,12 @@ Second review and review of the first cut
      - One-sided trim segments give a ratio of 2.04 at the middle code.
      - serious
      - A fixed copy of the middle code's segments runs with the fine group; range -1.9% to +1.4% in 0.48% steps.
-     - slope_ratio 1.9941 to 1.9993 at the middle code: met
+     - slope_ratio 1.9904 to 1.9993 at the middle code: met
    * - T3
      - The heavy bias lines (about 17 pF and 16 pF) take 9 to 18 us to start from a diode of a few uA.
      - serious
      - Each heavy line is held through standby or fast-started by a boosted diode that hands over before ready.
-     - wakeup 0.739 to 0.936 us, first-row slope within 0.4% of settled; standby 0.820 uA: met
+     - wakeup 0.734 to 0.956 us, first-row slope within 0.35% of settled; standby 0.913 uA: met
    * - T4
      - A comparator delay slip moves the model's knee and the transistors' alike and fails no check.
      - serious
@@ -202,7 +204,7 @@ Review of the whole circuit
 
 The first whole circuit (commit ceefb7a) was run in the scene a user meets: a flat field in which all 64
 comparators switch together, the leakage corner ff_hot, and 100 mismatch samples of the comparator. The result
-column gives the clean-clone CI run of `signoff run signoff/aarampcolumn.toml` on commit @COMMIT@, at the five
+column gives the clean-clone CI run of `signoff run signoff/aarampcolumn.toml` on commit ba8821a, at the five
 corners, on the schematic netlists with ramp_core extracted, unless it names another run.
 
 .. list-table::
@@ -222,7 +224,7 @@ corners, on the schematic netlists with ramp_core extracted, unless it names ano
      - The comparators take a line of their own, vbn_comparator, from a second feed and diode in the bias cell,
        and the comparator's second stage is an inverter auto-zeroed behind a coupling capacitor, with no bias line.
      - convert bench with the 60 further columns complete (one instance of each cell with m=60), lit like
-       column 2: @W1@
+       column 2: convert_typical 2.184 LSB at tt, convert_corners 0.997 to 2.184 LSB at the five corners, and convert_mismatch 1.344 to 1.807 LSB over three fixed-seed samples at tt: met
    * - W2
      - All four column lines drifted together during the signal conversion, -2.3 mV over 7.6 us at ss_hot. The
        probes showed the bias lines still within 5 uV; the reset switch's channel charge, left above VDD on each
@@ -230,7 +232,7 @@ corners, on the schematic netlists with ramp_core extracted, unless it names ano
      - serious
      - The row's reset_driver releases the reset line through about 80 kOhm into 0.3 pF, so the channel charge
        drains to VDD while the switch still conducts.
-     - convert bench, column_drift row (at most 0.5 LSB): @W2@
+     - convert bench, column_drift row (at most 0.5 LSB): 0.298 to 0.467 LSB at the five corners, ss_hot worst: met
    * - W3
      - The comparator's knee error 2 td2 - td1 spread by 0.23 to 0.26 LSB (1 sigma) from column to column,
        because neither the second stage's trip point nor the first stage's settling was set.
@@ -238,25 +240,28 @@ corners, on the schematic netlists with ramp_core extracted, unless it names ano
      - The second stage is zeroed (see W1), and a res_high_po shunt across the first stage's mirror lets it settle
        on the ramp.
      - comparator bench, 100 fixed-seed samples at every corner, comparator_knee_spread row (sigma at most
-       0.1666 LSB): @W3@
+       0.1666 LSB): sigma 0.089 at tt, 0.096 at ss_hot, 0.103 at ss_cold, 0.118 at ff_cold and 0.103 LSB at ff_hot, so 3 sigma
+       stays within 0.35 LSB: met
    * - W4
      - The knee error moves with the corner, so one pin leaves the coarse codes off at the extreme corners.
      - serious
      - None in the circuit: the model finds k at each corner and the datasheet gives the pin at each.
-     - model bench, knee_agreement and the DNL rows; not yet built, in the pending list
+     - the convert bench prints the knee error before the pin: with k = 7 it reads 6.738 LSB at tt, 7.418 at
+       ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot; the model bench, knee_agreement and the
+       DNL rows are not yet built, in the pending list
    * - W5
      - The reset pfet_01v8 at L=0.15 leaked about 0.7 nA at ff and 85 C, and bright columns rose 37 mV between
        auto-zero and the signal conversion.
      - serious
      - A fifth corner, ff_hot, under every row, and a reset pfet_01v8 of W=0.42 L=0.5.
-     - pixel_hold bench, pixel_hold row (at most 100 mV/ms): @W5@
+     - pixel_hold bench, pixel_hold row (at most 100 mV/ms): 0.1 to 23.1 mV/ms at the five corners, ff_hot worst: met
    * - W6
      - The column load left its 2% band at a column of 0.21 to 0.26 V, above 0.20 V.
      - minor
      - Its sink is two stacked W=12 L=2 devices under a W=3 L=0.5 cascode, which lose 1.2% between a drain of
        0.3 and 0.2 V.
-     - pixel_dc bench, load_floor row (at most 2%): @W6@; and at the four crossings in CI's run of
-       `signoff run signoff/crossing.toml`: @W6X@
+     - pixel_dc bench, load_floor row (at most 2%): 0.47 to 1.32% at the five corners, ss_hot worst: met; and at the four crossings in CI's run of
+       `signoff run signoff/crossing.toml`: 0.47 to 1.32%, ss_hot_mim_low worst: met
 
 Review of the plan after the whole circuit
 ------------------------------------------
@@ -276,7 +281,9 @@ Review of the plan after the whole circuit
      - serious
      - Three convert mismatch samples at tt (convert_mismatch row); the model's whole-circuit run will convert one
        row about the knee only.
-     - .ci/run prints its time: @X1@
+     - .ci/run prints its time: 2208 s (36.8 minutes) on 8 cores for the clean-clone run on commit ba8821a, within
+       the 40 minutes allowed but over the 30 aimed at; the slowest benches are the convert bench (eight runs of
+       about 12.5 minutes, the three samples last) and the comparator bench (500 samples)
    * - X2
      - A comparator at 3 sigma within 0.5 LSB, added to the whole-number pin's rounding, can take a column's knee
        DNL to about 1.0 of the fine step, and no row sees the sum.

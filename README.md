@@ -45,29 +45,44 @@ The output code is the signal value less the offset code plus a pedestal of 16, 
 
 ## Results
 
-The figures below come from CI's run of `signoff run signoff/aarampcolumn.toml` before ramp_core was drawn, on the schematic netlists with estimated wire loads. The sign-off now simulates the extracted ramp_core, and its figures, with the ramp rows on the extracted core, are in `doc/ramp_core.md` until the next CI run. Noise is an estimate from .noise. A row not yet built stands in `signoff/pending` with its reason.
+Every figure below comes from CI's clean-clone run on commit ba8821a (`bash .ci/run`, 2208 s on 8 cores), which ran three configurations:
 
-| row | figure (worst) | limit | run and corners | view |
-| --- | --- | --- | --- | --- |
-| convert_typical | 1.967 LSB | at most 3 LSB | convert bench at tt | schematic |
-| convert_corners | 4.25 LSB at ss_hot (tt 1.967, ss_cold 3.169, ff_cold 1.711) | at most 6 LSB | convert bench at four corners, k = 11 | schematic |
-| column_power | 23.27 uW | at most 50 uW | convert bench at tt, averaged over a row of the transient | schematic |
-| wakeup | 0.936 us at ss_cold (0.739 to 0.936) | at most 2 us (stretch 1 us) | wakeup bench at four corners | schematic |
-| standby (stretch) | 0.820 uA | at most 1 uA | standby bench at ff_cold and 85 C | schematic |
-| slope_ratio | 1.9941 at ff_cold (1.9941 to 1.9993) | 1.97 to 2.03 | ramp bench at four corners, trim code 4 | schematic |
-| slope_ratio_mismatch | 1.9913 to 2.0029 | 1.97 to 2.03 | ramp bench, 12 fixed-seed samples at each of four corners | schematic |
-| ramp_inl_fine | 0.0075 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (extracted core: see `doc/ramp_core.md`) |
-| ramp_inl_coarse | 0.140 LSB | at most 0.5 LSB | ramp bench at four corners | schematic (extracted core: see `doc/ramp_core.md`) |
-| ramp_psrr | 58.7 dB at ff_cold (58.7 to 60.7) | at least 36 dB | psrr bench at four corners, each segment held | schematic (extracted core: see `doc/ramp_core.md`) |
-| buffer_stability | 60.1 deg at ff_cold (60.1 to 89.8) | at least 50 deg | stability bench at four corners, buffer with auto-zero closed and open, reset driver | schematic |
-| input_noise | 250.2 uV rms | at most 400 uV rms | noise bench at ss_hot, longest trip-to-trip time | schematic, estimate from .noise |
-| select_overdrive (project row) | 0.602 V at ss_cold | at least 0.150 V | pixel_dc bench at four corners | schematic |
-| load_floor (project row) | 1.32% at ss_hot (0.47 to 1.32% at five corners and four crossings) | at most 2% | `signoff sim` of the pixel_dc bench at five corners and four crossings, not yet a CI run | schematic |
-| pixel_hold (project row) | 23 mV/ms at ff_hot (15.5 at ss_hot, 0.1 at tt and ss_cold, 0 at ff_cold) | at most 100 mV/ms | `signoff sim` of the pixel_hold bench at five corners, not yet a CI run | schematic |
-| knee_agreement, dnl_fine, dnl_coarse | not built | | the Python model is later work | model |
-| logic_bench, logic_reset, flow_slack, flow_violations | not built | | later work | |
+- A: `signoff run signoff/aarampcolumn.toml`, the whole circuit and its blocks on the schematic netlists, with ramp_core simulated from its extracted layout in the convert, wakeup, standby, ramp, psrr and stability benches. SIGNOFF OPEN: every miss is a row not yet built.
+- B: `signoff run signoff/ramp_core.toml`, the drawn core alone, extracted. SIGNOFF PASS.
+- C: `signoff run signoff/crossing.toml`, each block's shortest bench at four crossings of supply and passives (see `doc/crossing.md`). SIGNOFF PASS.
 
-The fault coarse_unit_on_fine_enable (one coarse unit wired to a fine enable) fails slope_ratio at every corner in the same run. The crossing run (`signoff run signoff/crossing.toml`, in CI) met all its rows at four crossings of supply and passives.
+The view column says whether ramp_core was extracted in that bench; every other cell is a schematic. Noise is an estimate from .noise. Where a bench prints more than one value, the table gives the worst and says which.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run | view |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| convert_typical | at most 3 LSB | 2.184 LSB | | | | | A, convert bench, k = 7 | schematic, ramp_core extracted |
+| convert_corners | at most 6 LSB | 2.184 | 1.876 | 1.731 | 0.997 | 1.703 LSB | A, convert bench, k = 7 | schematic, ramp_core extracted |
+| convert_mismatch (project row) | at most 3 LSB | 1.807 LSB (1.344 to 1.807 over 3 samples) | | | | | A, convert bench, 3 fixed-seed samples | schematic, ramp_core extracted |
+| column_drift (project row) | at most 0.5 LSB | 0.344 | 0.467 | 0.349 | 0.298 | 0.438 LSB | A, convert bench | schematic, ramp_core extracted |
+| column_power | at most 50 uW | 19.71 uW | | | | | A, convert bench, averaged over a row | schematic, ramp_core extracted |
+| wakeup | at most 2 us | 0.801 | 0.899 | 0.956 | 0.734 | 0.951 us | A, wakeup bench | schematic, ramp_core extracted |
+| wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.899 | 0.956 | 0.734 | 0.951 us | A, wakeup bench | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | A, standby bench | schematic, ramp_core extracted |
+| slope_ratio | 1.97 to 2.03 | 1.9966 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | A, ramp bench, trim code 4 | schematic, ramp_core extracted |
+| slope_ratio_mismatch | 1.97 to 2.03 | 1.9933 to 2.0000 | 1.9962 to 2.0016 | 1.9958 to 2.0032 | 1.9889 to 1.9970 | 1.9882 to 1.9942 | A, ramp bench, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
+| ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | A, ramp bench | schematic, ramp_core extracted |
+| ramp_inl_coarse | at most 0.5 LSB | 0.169 | 0.035 | 0.008 | 0.201 | 0.086 LSB | A, ramp bench | schematic, ramp_core extracted |
+| core_inl | at most 0.5 LSB | 0.286 | 0.063 | 0.008 | 0.262 | 0.107 LSB | B, core bench (worse segment) | extracted |
+| ramp_psrr | at least 36 dB | 55.2 | 56.0 | 56.1 | 54.4 | 54.3 dB | A, psrr bench, worse of the fine and coarse holds | schematic, ramp_core extracted |
+| buffer_stability | at least 50 deg | 62.6 | 64.9 | 68.8 | 59.6 | 59.3 deg | A, stability bench, worst of the three loops (the reset driver's) | schematic, ramp_core extracted |
+| input_noise | at most 400 uV rms | | 210.2 uV rms | | | | A, noise bench, longest trip-to-trip time | schematic, estimate from .noise |
+| comparator_knee_spread (project row) | sigma at most 0.1666 LSB | 0.089 | 0.096 | 0.103 | 0.118 | 0.103 LSB | A, comparator bench, 100 fixed-seed samples a corner | schematic |
+| select_overdrive (project row) | at least 0.150 V | 0.876 | 0.778 | 0.602 | 0.993 | 1.169 V | A, pixel_dc bench | schematic |
+| load_floor (project row) | at most 2% | 0.76 | 1.32 | 0.51 | 0.47 | 1.20% | A, pixel_dc bench | schematic |
+| pixel_hold (project row) | at most 100 mV/ms | 0.1 | 15.5 | 0.1 | 0.1 | 23.1 mV/ms | A, pixel_hold bench | schematic |
+| knee_agreement, dnl_fine, dnl_coarse | | not built | | | | | the Python model is later work | model |
+| logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | | | later work | |
+
+Run B also found no DRC error and an LVS match for ramp_core, and its fault top_plates_off_ramp fails LVS. Run A's fault coarse_unit_on_fine_enable (one coarse unit wired to a fine enable) fails slope_ratio. At the four crossings, run C met every row; its worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.066 us (ss, 1.62 V, -20 C, MIM low), a select overdrive of 0.602 V and a load error of 1.32%.
+
+The knee error that the pin corrects moves with the corner. With k = 7, run A's convert bench printed 6.738 LSB at tt, 7.418 at ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot, so the coarse codes at ss_cold sit 1.73 LSB high. The datasheet will give the pin for each corner once the model finds it.
+
+Outside CI, `make ramp-mismatch` runs 100 fixed-seed samples of the ramp bench at tt and writes the slope ratio's mean and 3 sigma to `doc/slope_ratio_mismatch.md`.
 
 ## Tools
 
@@ -87,10 +102,10 @@ Run the tests (the script tests, the whole sign-off, the drawn core's sign-off a
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert), `make signoff`, `make crossing` and `make knee`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert), `make signoff`, `make crossing`, `make knee` and `make ramp-mismatch`.
 
 The column drift deck, `benches/column_drift.sp`, is not a sign-off bench. It runs one row of the bias cell and two columns with the ramp held, and prints the largest drift of a column line between the first and last count of the signal conversion in LSB. Run it at one corner with `make column-drift CORNER=corner`, and add `AT=vdd=1.98` to move the supply.
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, and the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`.
+The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, and the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`.

@@ -37,64 +37,38 @@ From the project's root, run:
 make crossing
 ```
 
-The target netlists the cells, runs `signoff run signoff/crossing.toml`, and keeps its table and figures in `build/crossing/`. The benches take about 8 minutes on two cores. The run is signed off only when its last line reads SIGNOFF PASS, and the target fails when a row is missed.
+The target netlists the cells, runs `signoff run signoff/crossing.toml`, and keeps its table and figures in `build/crossing/`. Its benches took 192 s on 8 cores in CI's run on commit ba8821a. The run is signed off only when its last line reads SIGNOFF PASS, and the target fails when a row is missed.
 
 ## Results
 
-The figures below come from the schematic netlists (estimated wire loads, no extracted layout) of the cells at commit 8500673, with `benches/pixel_dc.sp` added. They were made by the run `signoff run signoff/crossing.toml -j 2`, which ended in SIGNOFF PASS. Note that the specification holds the ramp INL on the extracted core, so these INL figures are the schematic's.
+The figures below come from CI's clean-clone run of `signoff run signoff/crossing.toml` on commit ba8821a, which ended in SIGNOFF PASS. ramp_core is simulated from its extracted layout in the ramp, stability and wakeup benches; every other cell is a schematic.
 
-| row | corner | figure | limit | result |
-| --- | --- | --- | --- | --- |
-| crossing_slope_ratio | ss_cold_mim_low | 1.9987 | 1.97 to 2.03 | met |
-| crossing_slope_ratio | ff_hot_low_supply | 1.9928 | 1.97 to 2.03 | met |
-| crossing_slope_ratio | ff_cold_mim_high | 1.9975 | 1.97 to 2.03 | met |
-| crossing_slope_ratio | ss_hot_mim_low | 1.9964 | 1.97 to 2.03 | met |
-| crossing_ramp_inl_fine | ss_cold_mim_low | 0.005 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_fine | ff_hot_low_supply | 0.023 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_fine | ff_cold_mim_high | 0.003 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_fine | ss_hot_mim_low | 0.005 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_coarse | ss_cold_mim_low | 0.065 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_coarse | ff_hot_low_supply | 0.120 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_coarse | ff_cold_mim_high | 0.088 LSB | at most 0.5 LSB | met |
-| crossing_ramp_inl_coarse | ss_hot_mim_low | 0.186 LSB | at most 0.5 LSB | met |
-| crossing_buffer_stability | ss_cold_mim_low | 71.0, 86.1, 58.9 deg | at least 50 deg | met |
-| crossing_buffer_stability | ff_hot_low_supply | 71.1, 85.7, 59.3 deg | at least 50 deg | met |
-| crossing_buffer_stability | ff_cold_mim_high | 72.2, 76.4, 70.8 deg | at least 50 deg | met |
-| crossing_buffer_stability | ss_hot_mim_low | 69.6, 84.4, 55.6 deg | at least 50 deg | met |
-| crossing_wakeup | ss_cold_mim_low | 0.874 us | at most 2 us | met |
-| crossing_wakeup | ff_hot_low_supply | 0.981 us | at most 2 us | met |
-| crossing_wakeup | ff_cold_mim_high | 0.903 us | at most 2 us | met |
-| crossing_wakeup | ss_hot_mim_low | 0.845 us | at most 2 us | met |
-| crossing_select_overdrive | ss_cold_mim_low | 0.602 V | at least 0.150 V | met |
-| crossing_select_overdrive | ff_hot_low_supply | 0.809 V | at least 0.150 V | met |
-| crossing_select_overdrive | ff_cold_mim_high | 0.993 V | at least 0.150 V | met |
-| crossing_select_overdrive | ss_hot_mim_low | 0.778 V | at least 0.150 V | met |
+| row | limit | ss_cold_mim_low | ff_hot_low_supply | ff_cold_mim_high | ss_hot_mim_low |
+| --- | --- | --- | --- | --- | --- |
+| crossing_slope_ratio | 1.97 to 2.03 | 1.9987 | 1.9904 | 1.9969 | 1.9958 |
+| crossing_ramp_inl_fine | at most 0.5 LSB | 0.005 LSB | 0.025 LSB | 0.003 LSB | 0.005 LSB |
+| crossing_ramp_inl_coarse | at most 0.5 LSB | 0.065 LSB | 0.151 LSB | 0.124 LSB | 0.237 LSB |
+| crossing_buffer_stability | at least 50 deg | 71.0, 86.1, 58.5 deg | 71.1, 85.7, 59.0 deg | 72.2, 76.4, 70.5 deg | 69.6, 84.4, 55.2 deg |
+| crossing_wakeup | at most 2 us | 1.066 us | 0.971 us | 0.858 us | 0.878 us |
+| crossing_select_overdrive | at least 0.150 V | 0.602 V | 0.809 V | 0.993 V | 0.778 V |
+| load_floor | at most 2% | 0.51% | 1.14% | 0.47% | 1.32% |
 
-The three phase margins are the buffer with auto-zero closed, the buffer with auto-zero open and the reset driver, in that order. The reset driver has the least margin at low supply with the MIM low (55.6 deg at ss_hot_mim_low).
+Every row is met. The three phase margins are the buffer with auto-zero closed, the buffer with auto-zero open and the reset driver, in that order; the reset driver has the least margin at low supply with the MIM low (55.2 deg at ss_hot_mim_low). The wake-up at ss_cold_mim_low, 1.066 us, is over the specification's 1 us stretch goal, which the sign-off corners hold (0.956 us at ss_cold), though within the 2 us that this row copies.
 
 The same run printed the ramp's range and the pixel's transfer:
 
 | corner | fine slope | ramp top | ramp bottom | column reset | gain near reset | gain mid-range |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_mim_low | 53.8 mV/us | 1.309 V | 0.757 V | 0.835 V | 0.889 | 0.879 |
-| ff_hot_low_supply | 59.1 mV/us | 1.317 V | 0.712 V | 0.937 V | 0.886 | 0.878 |
-| ff_cold_mim_high | 46.8 mV/us | 1.598 V | 1.119 V | 1.221 V | 0.903 | 0.896 |
-| ss_hot_mim_low | 54.9 mV/us | 1.310 V | 0.748 V | 0.876 V | 0.883 | 0.875 |
+| ss_cold_mim_low | 52.8 mV/us | 1.309 V | 0.768 V | 0.834 V | 0.889 | 0.880 |
+| ff_hot_low_supply | 58.1 mV/us | 1.317 V | 0.723 V | 0.937 V | 0.886 | 0.879 |
+| ff_cold_mim_high | 46.1 mV/us | 1.598 V | 1.126 V | 1.220 V | 0.903 | 0.896 |
+| ss_hot_mim_low | 53.9 mV/us | 1.310 V | 0.758 V | 0.876 V | 0.883 | 0.876 |
 
-The buffered ramp ends at 0.712 V at ff_hot_low_supply, 8 mV under the 0.72 V that the architecture (section Ranges at the corners) gives as the lower end of the buffer's range, and the coarse-segment INL there is still 0.12 LSB.
-
-Once ramp_core was drawn, the crossing configuration simulates its extracted layout. The ramp bench was run again at each crossing on the extracted core (the other blocks still schematics), one corner at a time with `signoff sim signoff/crossing.toml ramp --corner CORNER --samples 0`, and every ramp row was met:
-
-| corner | slope ratio | fine INL | coarse INL | fine slope | ramp bottom |
-| --- | --- | --- | --- | --- | --- |
-| ss_cold_mim_low | 1.9987 | 0.005 LSB | 0.065 LSB | 52.8 mV/us | 0.768 V |
-| ff_hot_low_supply | 1.9904 | 0.025 LSB | 0.151 LSB | 58.1 mV/us | 0.723 V |
-| ff_cold_mim_high | 1.9969 | 0.003 LSB | 0.124 LSB | 46.1 mV/us | 1.126 V |
-| ss_hot_mim_low | 1.9958 | 0.005 LSB | 0.237 LSB | 53.9 mV/us | 0.758 V |
+The buffered ramp ends at 0.723 V at ff_hot_low_supply, just above the 0.72 V that the architecture (section Ranges at the corners) gives as the lower end of the buffer's range, and the coarse-segment INL there is 0.15 LSB.
 
 ## Column load from 0.20 V
 
-The architecture (section Ranges at the corners) asks the column load to work from a column of 0.20 V. The first-cut load, a W=1 L=1 cascode on a W=6 L=2 sink, left its 2% band at a column of 0.21 to 0.26 V. The load now stacks two W=12 L=2 sinks under a W=3 L=0.5 cascode, with vcasn unchanged, and the load_floor row holds its current at a column of 0.20 V within 2% of its current at the reset level. The figures below come from the schematic, by `signoff sim signoff/crossing.toml pixel_dc --corner CORNER` at each crossing, and not yet from a CI run:
+The architecture (section Ranges at the corners) asks the column load to work from a column of 0.20 V. The first-cut load, a W=1 L=1 cascode on a W=6 L=2 sink, left its 2% band at a column of 0.21 to 0.26 V. The load now stacks two W=12 L=2 sinks under a W=3 L=0.5 cascode, with vcasn unchanged, and the load_floor row holds its current at a column of 0.20 V within 2% of its current at the reset level. The figures below come from the schematic, in the same CI run:
 
 | corner | load current at the reset level | at 0.20 V | change | lowest column within 2% |
 | --- | --- | --- | --- | --- |

@@ -65,7 +65,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 
 | failure | cause | fix |
 | --- | --- | --- |
-| A clean-clone CI run on commit 85e31ed would have taken about 90 minutes on 8 cores, against 40 at most: each convert run took about 34 minutes | The clock came from a pulse source with 100 ps edges, which cut the analog time step every 5 ns: about 94,000 time points a run against 35,000. | The convert bench generates the clock in the logic's domain with a d_osc, its edges where the pulse's crossings reached the logic, and holds the step to 1 ns (at 2 ns the knee error moved 0.4 LSB). At tt the run takes 13.5 minutes, the knee error reads 6.738 against 6.727 LSB, and column_drift_lsb and column_power are unchanged (0.344 LSB, 19.71 uW). |
+| A clean-clone CI run on commit 85e31ed would have taken about 90 minutes on 8 cores, against 40 at most: each convert run took about 34 minutes | The clock came from a pulse source with 100 ps edges, which cut the analog time step every 5 ns: about 94,000 time points a run against 35,000. | The convert bench generates the clock in the logic's domain with a d_osc, its edges where the pulse's crossings reached the logic, and holds the step to 1 ns (at 2 ns the knee error moved 0.4 LSB). At tt the run takes 13.5 minutes, the knee error reads 6.738 against 6.727 LSB, and column_drift_lsb and column_power are unchanged (0.344 LSB, 19.71 uW). The code error at tt rose from 1.930 to 2.184 LSB, because a dark pixel whose ideal code is 16.18 moved from code 15 to 14; two of the three dark codes at tt read 1.9 and 2.2 LSB low, the largest error left in the convert bench at tt. |
 | Each ramp mismatch sample took about 4 minutes | A sample ran all three trim codes at a 2 ns step, though the mismatch row judges code 4 alone. | A sample runs code 4 alone at a 10 ns step, whose slope ratio moved 1e-5 against 2 ns: 30 s against 82 s for that transient. The nominal run keeps code 4 at 2 ns for the INL rows and runs codes 0 and 7, whose slope ratio alone is printed, at 10 ns: 1.9675 and 2.0182 at ss_hot at either step. |
 | A 2 ns step in the comparator bench, tried to shorten its 505 runs of about 7.5 s each, moved knee_lsb by up to 0.11 LSB a sample against 1 ns (4 samples at tt), more than the row's sigma of 0.04 over the same samples | The output's fall is a few nanoseconds long, and the trip is read on it. | Not used: the bench keeps its 1 ns step. |
 | Each wakeup run took 12.5 minutes | The bench drew the 63 further columns' loads and comparators as 63 instances each. | One instance each with m=63, since the columns are identical and the bench runs no mismatch samples: 0.956 against 0.957 us at ss_cold, in 2.5 minutes. |
@@ -103,6 +103,8 @@ The figures below come from `signoff sim signoff/aarampcolumn.toml comparator --
 | ss_cold | 0.393 LSB | 1.18 LSB | 0.107 LSB | 0.32 LSB | 4.16 LSB | 79.0 ns | 60.3 ns | 5.4 uA, 5.2 uA |
 | ff_cold | 0.355 LSB | 1.07 LSB | 0.072 LSB | 0.22 LSB | 2.45 LSB | 60.3 ns | 42.4 ns | 8.3 uA, 7.9 uA |
 | ff_hot | 0.296 LSB | 0.89 LSB | 0.077 LSB | 0.23 LSB | 2.59 LSB | 61.5 ns | 43.7 ns | 8.5 uA, 8.2 uA |
+
+The table was made before the foot device of the standby row above. With it, CI's run on commit ba8821a gives a sigma of 0.089, 0.096, 0.103, 0.118 and 0.103 LSB and a mean of 3.29, 3.99, 4.29, 2.81 and 2.95 LSB at tt, ss_hot, ss_cold, ff_cold and ff_hot, over 100 samples each, so 3 sigma stays within 0.35 LSB.
 
 Before the change the knee error averaged 7.42, 8.53, 7.93, 6.28 and 6.60 LSB at the same corners, with td1 and td2 of 83.3 and 78.7 ns at tt. The supply is the comparator's own over auto-zero and averaged over the 3 us fine cycle. The output was high two clocks before the first count in every sample at every corner.
 

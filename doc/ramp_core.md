@@ -48,30 +48,27 @@ Each column holds four fine and four coarse units, and the rows of each group ad
 
 ## Results
 
-Every figure below is on the extracted core. In the benches of the models configuration the other blocks are still schematics. The convert bench has not been run on the extracted core yet, and the ramp bench's mismatch samples only at tt, before the vss line between the ramp and dump buses was added (12 samples, slope ratio 1.9929 to 1.9975).
+Every figure below is on the extracted core and comes from CI's clean-clone run on commit ba8821a, unless the row names another run. Run B is `signoff run signoff/ramp_core.toml`, the core alone; run A is `signoff run signoff/aarampcolumn.toml`, in whose benches the other blocks are schematics.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| core_inl, coarse segment (the worse) | 0.286 LSB | 0.063 | 0.008 | 0.262 | 0.107 | B, core bench |
+| core bench, fine segment | 0.003 LSB | 0.003 | 0.001 | 0.014 | 0.087 | B, core bench |
+| slope_ratio | 1.9966 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | A, ramp bench |
+| slope_ratio_mismatch, 12 samples | 1.9933 to 2.0000 | 1.9962 to 2.0016 | 1.9958 to 2.0032 | 1.9889 to 1.9970 | 1.9882 to 1.9942 | A, ramp bench |
+| ramp_inl_fine | 0.0038 LSB | 0.0026 | 0.0023 | 0.0087 | 0.0363 | A, ramp bench |
+| ramp_inl_coarse | 0.169 LSB | 0.035 | 0.008 | 0.201 | 0.086 | A, ramp bench |
+| fine slope | 49.5 mV/us | 42.4 | 41.6 | 58.6 | 58.6 | A, ramp bench |
+| ramp_psrr, fine and coarse hold | 55.2, 55.5 dB | 56.0, 56.3 | 56.1, 56.4 | 54.4, 54.7 | 54.3, 54.5 | A, psrr bench |
 
 | figure | value | run |
 | --- | --- | --- |
 | size | 136.52 by 181.10 um (24,724 um2) | `make layout` |
-| DRC | no error in the kit's KLayout deck or in Magic's full rules | `signoff run signoff/ramp_core.toml` |
-| LVS | match: 140 nfet_01v8 and 16 MIM plates, with the 16 shorted dummies dropped | `signoff run signoff/ramp_core.toml` |
-| ramp wiring to vss | 0.21 pF, against 60 fF estimated on the schematic | `signoff extract signoff/ramp_core.toml` |
-| core_inl at tt | 0.286 LSB (coarse segment; fine 0.003) | `signoff run signoff/ramp_core.toml` |
-| core_inl at ss_hot | 0.063 LSB | same run |
-| core_inl at ss_cold | 0.008 LSB | same run |
-| core_inl at ff_cold | 0.262 LSB | same run |
-| core_inl at ff_hot | 0.107 LSB | same run |
-| slope_ratio at tt | 1.9966 | `signoff sim signoff/aarampcolumn.toml ramp --corner tt --samples 0` |
-| ramp_inl_fine at tt | 0.0038 LSB | same run |
-| ramp_inl_coarse at tt | 0.169 LSB | same run |
-| fine slope at tt | 49.5 mV/us | same run |
-| ramp_psrr at ss_hot | 56.0 dB (fine hold), 56.3 dB (coarse hold) | `signoff sim signoff/aarampcolumn.toml psrr --corner ss_hot --samples 0` |
-| ramp_psrr at ff_cold and ff_hot | 54.4 and 54.3 dB (worse hold) | `signoff sim signoff/aarampcolumn.toml psrr --corner ff_cold` (and ff_hot) |
-| slope_ratio, ramp_inl_coarse at ff_cold | 1.9922, 0.201 LSB | `signoff sim signoff/aarampcolumn.toml ramp --corner ff_cold --samples 0` |
-| wakeup at tt | 0.786 us | `signoff sim signoff/aarampcolumn.toml wakeup --corner tt --samples 0` |
-| standby at ff_cold and 85 C | 0.820 uA | `signoff sim signoff/aarampcolumn.toml standby --corner ff_cold --samples 0` |
+| DRC | no error in the kit's KLayout deck or in Magic's full rules | B |
+| LVS | match: 140 nfet_01v8 and 16 MIM plates, with the 16 shorted dummies dropped | B |
+| ramp wiring to vss | 0.21 pF (sum of the ramp net's capacitors to vss), against 60 fF estimated on the schematic | B's extracted netlist |
 
-The core bench judges each segment against the line through its own end points. The coarse segment of the core alone bows by up to 0.29 LSB at tt (0.22 LSB on the schematic), because the unit current falls slightly as the ramp comes down. The ramp bench's best-fit figure of the same segment is 0.17 LSB.
+The core bench judges each segment against the line through its own end points. The coarse segment of the core alone bows by up to 0.29 LSB at tt, because the unit current falls slightly as the ramp comes down. The ramp bench's best-fit figure of the same segment is 0.17 LSB.
 
 ## Planted fault
 
