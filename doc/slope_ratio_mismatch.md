@@ -9,8 +9,8 @@ the kit's mismatch over the whole ramp bench (bias cell, ramp generator, buffer 
 | --- | --- |
 | samples | 100 |
 | mean | 1.99643 |
-| sigma | 0.00181 (0.091% of the mean) |
-| 3 sigma | 0.00542 (0.272% of the mean) |
+| sigma | 0.00181 (0.090% of the mean) |
+| 3 sigma | 0.00542 (0.271% of the mean) |
 | least | 1.99222 |
 | most | 2.00024 |
 
