@@ -7,6 +7,12 @@ Wake-up from standby to a ready ramp and comparator
 * bench then drives the inputs as the row sequencer does: en rises at 9 us, fast_start
 * stays high for 60 clocks, ready comes 150 clocks after en, and the first row starts there.
 * A second row starts one row later (10.6 us) and gives the settled values.
+* The column's pixel sleeps in reset, deselected, as the row driver holds every row in
+* standby. Inside the wake-up count it follows the row sequencer's pre-read: every row
+* selected from wake-up clock 16 and reset from clock 16 to 45, all together, so that no
+* pixel meets its first select after a reset while deselected. The first row then reads
+* that pixel right after ready, and the bench prints its photodiode and column levels
+* against the second row's, which read it after a reset of its own.
 * wakeup_us: from en to the later of the held ramp level (vramp) within 250 uV of its
 * settled value and a probe comparator, auto-zeroed from en, within 1% of its settled supply
 * current; both must settle before ready. The first row then auto-zeroes the column's
@@ -16,6 +22,7 @@ Wake-up from standby to a ready ramp and comparator
 
 .include $ROOT/spice/ramp_gen.spice
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/aarampcolumn.spice
 
 * Supplies: shared blocks, the column under test, the other columns, bench logic
 Vsupply vdd_source 0 {vdd}
@@ -68,17 +75,24 @@ Xramp vdd vss vramp unit_en0 unit_en1 unit_en2 unit_en3 unit_en4 unit_en5 unit_e
 + unit_en8 unit_en9 unit_en10 unit_en11 unit_en12 unit_en13 unit_en14 unit_en15
 + trim0 trim1 trim2 swreset swoffset en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff ramp_gen
 
-* Column controls through kit cells: select from ready on, auto-zero in each row
-Vselect select_source 0 pwl(0 0 10500n 0 10500.1n {vdd})
+* Column controls through kit cells: select from the pre-read on (wake-up clock 16), the
+* pixel reset through the product's row reset driver in standby, in the pre-read (clocks 16
+* to 45) and in the first row (row clocks 236 to 251), auto-zero in each row
+Vselect select_source 0 pwl(0 0 9160n 0 9160.1n {vdd})
 Xselect_invert select_source vss vss vdd_logic vdd_logic sel_b sky130_fd_sc_hd__inv_1
-Vreset_b reset_source 0 {vdd}
-Xreset_drive reset_source vss vss vdd_logic vdd_logic rst_b sky130_fd_sc_hd__buf_1
+Vreset_b reset_source 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 9000n 0 9000.1n {vdd} 9160n {vdd} 9160.1n 0
++ 9460n 0 9460.1n {vdd} 12860n {vdd} 12860.1n 0 13020n 0 13020.1n {vdd})
+Xreset_drive vdd_logic vss reset_source rst_b reset_driver
 Vaz az_source 0 pwl(0 0 9000n 0 9000.1n {vdd} 11300n {vdd} 11300.1n 0 21580n 0 21580.1n {vdd} 21900n {vdd} 21900.1n 0)
 Xaz_invert az_source vss vss vdd_logic vdd_logic az_b sky130_fd_sc_hd__inv_1
 Xaz_drive az_b vss vss vdd_logic vdd_logic az sky130_fd_sc_hd__inv_1
 
-* Column under test, its pixel held 0.30 V under vdd
-Vpd pd 0 {vdd-0.30}
+* Column under test. Its photodiode (the convert bench's 14 fF) is lit after the pre-read
+* and after the first row's reset, each time to about 0.30 V under its reset level before
+* the next row selects it, and dark while a row reads it.
+XCpd pd vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
+Iphoto pd vss pwl(0 0 9600n 0 9600.1n 5.25n 10400n 5.25n 10400.1n 0 13100n 0 13100.1n 0.538n
++ 20900n 0.538n 20900.1n 0)
 Xcolumn vdd_column vss rst_b sel_b pd vramp az az_b cmp vbn vcasn vbn_comparator column
 Xcmp_load cmp vss vss vdd_logic vdd_logic cmp_out sky130_fd_sc_hd__inv_1
 
@@ -104,11 +118,14 @@ Xload_comparator vdd_load vss load_col vramp probe_az probe_az_b load_cmp vbn_co
 
 .control
 set num_threads=1
-save v(vramp) v(cmp) i(vdd_probe) i(vdd_column) i(vload_col) v(vdd_logic)
+save v(vramp) v(cmp) i(vdd_probe) i(vdd_column) i(vload_col) v(vdd_logic) v(pd) v(xcolumn.col)
 tran 2n 23500n
 
 let half_level = v(vdd_logic)[0]/2
 set half = "$&half_level"
+* Keep the held level and the probe comparator's current for the datasheet's wake-up curve
+wrdata wakeup_curve.txt v(vramp) i(vdd_probe)
+
 * Settled values: held level and probe comparator current just before the second row
 let failed = 0
 let level_final = -1
@@ -219,5 +236,30 @@ echo "column_convert_error_pct = $&column_convert_error_pct"
 echo "load_ua = $&load_ua"
 echo "settled_load_ua = $&settled_load_ua"
 echo "load_error_pct = $&load_error_pct"
+
+* Pixel read by each row: photodiode and column at the end of select, and the
+* photodiode's highest level over vdd from the pre-read to the first auto-zero
+let photodiode1 = -1
+meas tran photodiode1 find v(pd) at=10980n
+let photodiode2 = -1
+meas tran photodiode2 find v(pd) at=21580n
+let column1 = -1
+meas tran column1 find v(xcolumn.col) at=10980n
+let column2 = -1
+meas tran column2 find v(xcolumn.col) at=21580n
+let photodiode_peak = -1
+meas tran photodiode_peak max v(pd) from=9460n to=10980n
+if photodiode1 < 0 or photodiode2 < 0 or column1 < 0 or column2 < 0 or photodiode_peak < 0
+  echo "wakeup: the pixel levels were not measured"
+  quit 1
+end
+let photodiode_over_vdd_mv = (photodiode_peak - v(vdd_logic)[0])*1e3
+let first_row_column_error_mv = (column1 - column2)*1e3
+echo "first_row_photodiode_v = $&photodiode1"
+echo "settled_photodiode_v = $&photodiode2"
+echo "first_row_column_v = $&column1"
+echo "settled_column_v = $&column2"
+echo "first_row_column_error_mv = $&first_row_column_error_mv"
+echo "photodiode_over_vdd_mv = $&photodiode_over_vdd_mv"
 .endc
 .end
