@@ -22,19 +22,18 @@ XM_vbn_load vss vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1512 nf=756 ad='int((n
 XM_vcasn_load vss vcasn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=189 nf=63 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
 * Estimate the comparator line's metal from the bias cell to this column as
-* 100 Ohm. The charge that the comparator pushes into the line is read across it.
+* 100 Ohm
 Rw_vbn vbn_comparator vbn_column 100
 
 * Ramp: a PWL source through 1 kOhm, held at the reset level (0.80 VDD),
 * stepped up 16 mV for the 16-clock lead, then falling. Times in ns:
-* fine cycle: auto-zero 0 to 520, lead step 560, ramp 720 to 1680 at 50 mV/us,
-*   column rises 1800 to 3080 at 50 mV/us, both back 3200;
-* coarse cycle: auto-zero 3400 to 3720, lead step 3760, ramp 3920 to 4400 at 100 mV/us.
+* fine cycle: auto-zero 0 to 520, lead step 560, ramp 720 to 1680 at 50 mV/us, back 1820;
+* coarse cycle: auto-zero 1900 to 2220, lead step 2260, ramp 2420 to 2900 at 100 mV/us.
 .param top = {0.8*vdd}
 .param lead = 0.016
 .param fall = 0.048
 Vramp ramp_source 0 pwl(0 {top} 560n {top} 570n {top+lead} 720n {top+lead} 1680n {top+lead-fall}
-+ 3200n {top+lead-fall} 3220n {top} 3760n {top} 3770n {top+lead} 3920n {top+lead} 4400n {top+lead-fall})
++ 1800n {top+lead-fall} 1820n {top} 2260n {top} 2270n {top+lead} 2420n {top+lead} 2900n {top+lead-fall})
 Rramp ramp_source vramp 1k
 
 * Load the ramp as the buffer output is: the vramp bus (10 fF a column) and
@@ -54,21 +53,19 @@ Vdrain_load drain_load_source 0 {0.45*vdd}
 Rdrain_load drain_load_source drain_load 400
 Vtail_load tail_load 0 {0.2*vdd}
 
-* Estimate the ramp metal from the bus to this column as 100 Ohm. The charge
-* that the comparator pushes into the ramp is read across it.
+* Estimate the ramp metal from the bus to this column as 100 Ohm
 Rw_vramp vramp vramp_column 100
 
 * Column line: a mid-scale integrated level through 20 kOhm (about 1/gm of
 * the pixel follower at 3 uA) and the column wire of 1 pF
 .param column = {0.45*vdd}
-.param rise = 0.064
-Vcolumn column_source 0 pwl(0 {column} 1800n {column} 3080n {column+rise} 3200n {column+rise} 3220n {column})
+Vcolumn column_source 0 {column}
 Rcolumn column_source col 20k
 Cw_col col vss 1p
 
 * Auto-zero through kit cells, 100 ps edges through 50 Ohm, with the
 * control-line wire estimates of the top level
-Vaz az_source 0 pwl(0 {vdd} 520n {vdd} 520.1n 0 3400n 0 3400.1n {vdd} 3720n {vdd} 3720.1n 0)
+Vaz az_source 0 pwl(0 {vdd} 520n {vdd} 520.1n 0 1900n 0 1900.1n {vdd} 2220n {vdd} 2220.1n 0)
 Raz az_source az 50
 xbuffer_az az vss vss vdd_logic vdd_logic column_az sky130_fd_sc_hd__buf_2
 xinverter_az az vss vss vdd_logic vdd_logic column_az_b sky130_fd_sc_hd__inv_2
@@ -82,8 +79,8 @@ Cw_compare compare vss 5f
 
 .control
 set num_threads=1
-save vramp_column vramp vbn_comparator vbn_column col cmp compare column_az vdd_comparator#branch
-tran 0.1n 4700n 0 1n
+save vramp_column compare vdd_comparator#branch
+tran 0.1n 3200n 0 1n
 
 let half = supply/2
 let high = 0.9*supply
@@ -92,7 +89,7 @@ let high = 0.9*supply
 let lead_fine = -1
 let lead_coarse = -1
 meas tran lead_fine find v(compare) at=700n
-meas tran lead_coarse find v(compare) at=3900n
+meas tran lead_coarse find v(compare) at=2400n
 let lead_level = lead_fine*(lead_fine le lead_coarse) + lead_coarse*(lead_coarse lt lead_fine)
 echo "lead_output_v = $&lead_level"
 if lead_fine lt high or lead_coarse lt high
@@ -104,7 +101,7 @@ end
 let ramp_zero_fine = -1
 let ramp_zero_coarse = -1
 meas tran ramp_zero_fine find v(vramp_column) at=500n
-meas tran ramp_zero_coarse find v(vramp_column) at=3700n
+meas tran ramp_zero_coarse find v(vramp_column) at=2200n
 
 * Time each trip from the ramp's return to its auto-zero level
 let cross_fine = -1
@@ -112,9 +109,9 @@ let cross_coarse = -1
 let trip_fine = -1
 let trip_coarse = -1
 meas tran cross_fine when v(vramp_column)=$&ramp_zero_fine fall=1 from=720n
-meas tran cross_coarse when v(vramp_column)=$&ramp_zero_coarse fall=1 from=3920n
+meas tran cross_coarse when v(vramp_column)=$&ramp_zero_coarse fall=1 from=2420n
 meas tran trip_fine when v(compare)=$&half fall=1 from=720n
-meas tran trip_coarse when v(compare)=$&half fall=1 from=3920n
+meas tran trip_coarse when v(compare)=$&half fall=1 from=2420n
 if ramp_zero_fine lt 0 or ramp_zero_coarse lt 0 or cross_fine lt 0 or cross_coarse lt 0
   echo "comparator: the ramp never returned to its auto-zero level"
   quit 1
@@ -132,49 +129,12 @@ echo "td1 = $&td1"
 echo "td2 = $&td2"
 echo "knee_lsb = $&knee"
 
-* Find the rising trip on the slow column rise
-let trip_rise = -1
-meas tran trip_rise when v(compare)=$&half rise=1 from=1800n
-if trip_rise lt 0
-  echo "comparator: the output never rose on the column rise"
-  quit 1
-end
-
-* Integrate the current out of the comparator into each line over 200 ns
-* about each trip, less the same length of the 200 ns before
-let out_vbn = (v(vbn_column) - v(vbn_comparator))/100
-let out_vramp = (v(vramp_column) - v(vramp))/100
-let q = 0
-let base = 0
-let start = trip_fine - 100n
-let stop = trip_fine + 100n
-let before = trip_fine - 300n
-meas tran q integ out_vbn from=$&start to=$&stop
-meas tran base integ out_vbn from=$&before to=$&start
-let kick = (q - base)*1e15
-echo "kick_vbn_fall_fc = $&kick"
-meas tran q integ out_vramp from=$&start to=$&stop
-meas tran base integ out_vramp from=$&before to=$&start
-let kick = (q - base)*1e15
-echo "kick_vramp_fall_fc = $&kick"
-let start = trip_rise - 100n
-let stop = trip_rise + 100n
-let before = trip_rise - 300n
-meas tran q integ out_vbn from=$&start to=$&stop
-meas tran base integ out_vbn from=$&before to=$&start
-let kick = (q - base)*1e15
-echo "kick_vbn_rise_fc = $&kick"
-meas tran q integ out_vramp from=$&start to=$&stop
-meas tran base integ out_vramp from=$&before to=$&start
-let kick = (q - base)*1e15
-echo "kick_vramp_rise_fc = $&kick"
-
 * Average the comparator's supply current over auto-zero and over the fine cycle
 let current = 1
 meas tran current avg vdd_comparator#branch from=300n to=500n
 let microamps = -current*1e6
 echo "supply_az_ua = $&microamps"
-meas tran current avg vdd_comparator#branch from=200n to=3200n
+meas tran current avg vdd_comparator#branch from=200n to=1700n
 let microamps = -current*1e6
 echo "supply_ua = $&microamps"
 .endc

@@ -68,6 +68,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | A clean-clone CI run on commit 85e31ed would have taken about 90 minutes on 8 cores, against 40 at most: each convert run took about 34 minutes | The clock came from a pulse source with 100 ps edges, which cut the analog time step every 5 ns: about 94,000 time points a run against 35,000. | The convert bench generates the clock in the logic's domain with a d_osc, its edges where the pulse's crossings reached the logic, and holds the step to 1 ns (at 2 ns the knee error moved 0.4 LSB). At tt the run takes 13.5 minutes, the knee error reads 6.738 against 6.727 LSB, and column_drift_lsb and column_power are unchanged (0.344 LSB, 19.71 uW). The code error at tt rose from 1.930 to 2.184 LSB, because a dark pixel whose ideal code is 16.18 moved from code 15 to 14; two of the three dark codes at tt read 1.9 and 2.2 LSB low, the largest error left in the convert bench at tt. |
 | Each ramp mismatch sample took about 4 minutes | A sample ran all three trim codes at a 2 ns step, though the mismatch row judges code 4 alone. | A sample runs code 4 alone at a 10 ns step, whose slope ratio moved 1e-5 against 2 ns: 30 s against 82 s for that transient. The nominal run keeps code 4 at 2 ns for the INL rows and runs codes 0 and 7, whose slope ratio alone is printed, at 10 ns: 1.9675 and 2.0182 at ss_hot at either step. |
 | A 2 ns step in the comparator bench, tried to shorten its 505 runs of about 7.5 s each, moved knee_lsb by up to 0.11 LSB a sample against 1 ns (4 samples at tt), more than the row's sigma of 0.04 over the same samples | The output's fall is a few nanoseconds long, and the trip is read on it. | Not used: the bench keeps its 1 ns step. |
+| The comparator bench's 500 samples were the last runs on CI's critical path, each about 7.5 s | Each sample also ran a 1.3 us column rise and a second idle microsecond before the coarse cycle, for charge figures that no row reads. | The coarse cycle follows the fine one at once, and the column is held: 3.2 us against 4.7 us. Over 10 samples at tt (`signoff sim signoff/aarampcolumn.toml comparator --corner tt --samples 10`) knee_lsb moved by at most 0.004 LSB a sample, its sigma read 0.0451 against 0.0445, and the runs took 24 against 33 s on 8 cores. |
 | Each wakeup run took 12.5 minutes | The bench drew the 63 further columns' loads and comparators as 63 instances each. | One instance each with m=63, since the columns are identical and the bench runs no mismatch samples: 0.956 against 0.957 us at ss_cold, in 2.5 minutes. |
 
 ## Comparator
