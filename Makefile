@@ -24,8 +24,9 @@ netlists: $(NETLISTS) build/logic/convert_logic
 $(NETLIST_DIR)/%.spice: xschem/%.sch
 	@mkdir -p $(NETLIST_DIR) build/xschem-home/.xschem
 	@echo "netlist $*"
-	@HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST_DIR) $< >/dev/null
+	@HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x -l $(NETLIST_DIR)/$*.log --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST_DIR) $< >/dev/null \
+		|| { cat $(NETLIST_DIR)/$*.log; echo "netlist of $* failed"; exit 1; }
 	@test -s $@ || { echo "netlist of $* is missing"; exit 1; }
 
 layout: build/layout/ramp_core.gds
