@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
+.PHONY: all netlists layout picture clean signoff signoff-main signoff-core test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
 
 all: netlists layout
 
@@ -88,6 +88,13 @@ signoff: netlists layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
+# Run each sign-off configuration on its own.
+signoff-main: netlists layout
+	signoff run $(CONFIG)
+
+signoff-core: netlists layout
+	signoff run $(CORE_CONFIG)
+
 # Run the crossings of supply and passives, and keep their table.
 crossing: netlists layout
 	@mkdir -p build/crossing
@@ -95,11 +102,11 @@ crossing: netlists layout
 	cp build/signoff/crossing/spec/table.md build/signoff/crossing/spec/values.csv build/crossing/
 
 # Run the script tests, then the whole sign-off, the drawn core and the crossings.
+# Run the three configurations together, so that the drawn core and the crossings
+# fill the cores that the whole sign-off leaves idle in its last runs.
 test: netlists layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
-	$(MAKE) crossing
+	$(MAKE) -j3 signoff-main signoff-core crossing
 
 clean:
 	rm -rf build spec
