@@ -75,6 +75,9 @@ if points < 300
   quit 1
 end
 
+* Keep the sweep for the datasheet's transfer curve
+wrdata pixel_transfer.txt v(pd) v(col)
+
 * Gain over the first 100 mV below reset
 let gain_reset = (column[0] - column[20])/(pd_level[0] - pd_level[20])
 let gain_reset_least = 10

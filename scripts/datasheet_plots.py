@@ -84,6 +84,22 @@ def plot_slope_ratio(spec_dir, out_dir):
     save(figure, os.path.join(out_dir, "slope_ratio_mismatch.png"))
 
 
+def plot_pixel_transfer(spec_dir, out_dir):
+    """Column level against photodiode level, at each corner."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = read_columns(os.path.join(spec_dir, "pixel_dc", corner, "pixel_transfer.txt"), 4)
+        photodiode, column = data[:, 1], data[:, 3]
+        axis.plot(photodiode, column, label=corner, linewidth=1)
+    axis.axhline(0.20, color="grey", linestyle=":", linewidth=0.8, label="load from 0.20 V")
+    axis.set_xlabel("photodiode (V)")
+    axis.set_ylabel("column (V)")
+    axis.set_xlim(0, 2.0)
+    axis.set_ylim(0, 1.4)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, os.path.join(out_dir, "pixel_transfer.png"))
+
+
 def main():
     if len(sys.argv) != 3:
         print("usage: datasheet_plots.py SPEC_DIR OUT_DIR (SPEC_DIR: build/signoff/aarampcolumn/spec of a signoff run)")
@@ -91,7 +107,7 @@ def main():
     spec_dir, out_dir = sys.argv[1], sys.argv[2]
     os.makedirs(out_dir, exist_ok=True)
     try:
-        for plot in (plot_wakeup, plot_slope_ratio):
+        for plot in (plot_wakeup, plot_slope_ratio, plot_pixel_transfer):
             print(f"plots: {plot.__name__[5:]}")
             plot(spec_dir, out_dir)
     except PlotError as error:
