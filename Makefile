@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
+.PHONY: all netlists layout picture clean signoff test crossing knee column-drift bright-light ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
 
 all: netlists layout
 
@@ -83,6 +83,14 @@ column-drift: netlists layout
 	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "column_drift"\ndeck = "benches/column_drift.sp"\n' \
 		> build/column_drift/column_drift.toml
 	signoff sim build/column_drift/column_drift.toml column_drift --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# Run the bright-pixel deck at one corner. It is not a sign-off bench either.
+# AT=photocurrent=1n,2n sets the bright column's photocurrent.
+bright-light: netlists layout
+	@mkdir -p build/bright_light
+	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "bright_light"\ndeck = "benches/bright_light.sp"\n' \
+		> build/bright_light/bright_light.toml
+	signoff sim build/bright_light/bright_light.toml bright_light --corner $(CORNER) -j 1 $(if $(AT),--at $(AT))
 
 signoff: netlists layout
 	signoff run $(CONFIG)

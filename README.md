@@ -106,6 +106,8 @@ which installs the Python packages in `requirements.txt` and calls `make test`. 
 
 The column drift deck, `benches/column_drift.sp`, is not a sign-off bench. It runs one row of the bias cell and two columns with the ramp held, and prints the largest drift of a column line between the first and last count of the signal conversion in LSB. Run it at one corner with `make column-drift CORNER=corner`, and add `AT=vdd=1.98` to move the supply.
 
+The bright-light deck, `benches/bright_light.sp`, is not a sign-off bench either. It runs the same row with one column far above full scale, whose photodiode integrates again from its reset, and prints the photodiode's slope and the column's step above its auto-zero level at the first count, at count 32 and at the last count. Run it with `make bright-light CORNER=corner AT=photocurrent=1n,2n`. The datasheet derives the light level at which delta-reset sampling loses the full code and reads dark from it.
+
 ## Documents
 
 The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, and the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`.
