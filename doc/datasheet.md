@@ -5,8 +5,8 @@ The ramp generator of aarampcolumn follows the I/C piecewise-linear ramp of "ADC
 | topic | reference design | aarampcolumn | reason |
 | --- | --- | --- | --- |
 | process | 65 nm 1P5M CMOS image-sensor process (Section IV) | SKY130 at 1.8 V (1.62 to 1.98 V), -20 to 85 C | The SKY130A kit is the process this block is built in. Every first stage and every PMOS load that sets a signal node uses lvt devices, because the kit's pfet_01v8 has a threshold near 1.1 V when slow and cold. |
-| pixel and CDS | D-CDS converts the pixel's reset level and its signal level (Section II). The paper neither draws its pixel nor names its type, beyond a 13 Mpixel BSI sensor with a 1.1 um pixel. This datasheet takes it as a pinned photodiode read through a transfer gate, whose reset and signal samples share one reset (true CDS). | A 3T pixel (pfet_01v8 reset, nfet_01v8_lvt follower, drain-side pfet_01v8 select) read by delta-reset sampling. The comparator is auto-zeroed on the integrated level, the pixel is then reset, and the column's rise is converted. The first conversion measures the comparator's own offset. | The kit has no pinned photodiode and no transfer gate. Delta-reset sampling removes the follower's offset and the comparator's offset, but the two samples belong to different resets, so the pixel's reset noise stays in the code, and a pixel far above full scale can read dark (see Bright light and delta-reset sampling). |
-| integration capacitor | An integration capacitance distributed in the columns, whose value the paper does not give. Three trim bits cover lot-to-lot mismatch of "the fringe capacitances" (Section IV). | 10 pF of cap_mim_m3_1 as sixteen plates of 17.21 by 17.21 um in one 4 by 4 block of the drawn ramp_core, above the unit array. The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt with its wiring. | The MIM is the kit's densest linear capacitor (about 2.0 fF/um2). Its kTC noise on 10 pF is about 20 uV. The paper itself asks for a large integration capacitance because of the kTC noise of its two resets. One block next to the units keeps the ramp node short and lets the plates share the units' common centroid. The slope moves with the MIM corner (1.778 to 2.231 fF/um2), while the slope ratio does not. |
+| pixel and CDS | D-CDS converts the pixel's reset level and its signal level (Section II). The paper neither draws its pixel nor names its type, beyond a 13 Mpixel BSI sensor with a 1.1 um pixel. This datasheet takes it as a pinned photodiode read through a transfer gate, whose reset and signal samples share one reset (true CDS). | A 3T pixel (pfet_01v8 reset, nfet_01v8_lvt follower, drain-side pfet_01v8 select) read by delta-reset sampling. The comparator is auto-zeroed on the integrated level, the pixel is then reset, and the column's rise is converted. The first conversion measures the comparator's own offset. | The kit offers a plain junction photodiode cell but no pinned photodiode or transfer gate. Delta-reset sampling removes the follower's offset and the comparator's offset, but the two samples belong to different resets, so the pixel's reset noise stays in the code, and a pixel far above full scale can read dark (see Bright light and delta-reset sampling). |
+| integration capacitor | An integration capacitance distributed in the columns, whose value the paper does not give. Three trim bits cover lot-to-lot mismatch of "the fringe capacitances" (Section IV). | 10 pF of cap_mim_m3_1 as sixteen plates of 17.21 by 17.21 um in one 4 by 4 block of the drawn ramp_core, above the unit array. The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt with its wiring. | The MIM is the kit's densest linear capacitor (about 2.0 fF/um2). Its kTC noise on 10 pF is about 20 uV. The paper itself asks for a large integration capacitance because of the kTC noise of its two resets. One block on the axis of the unit array keeps the ramp node short, and both unit groups discharge the same sixteen plates through the same path. The slope moves with the MIM corner (1.778 to 2.231 fF/um2), while the slope ratio does not. |
 | ramp distribution | The paper lists an integration capacitance, a buffer, a comparator and a ripple counter as the parts of its column-parallel ADC, and distributes the integration capacitance in the columns (Section IV). | One ramp generator, with its 10 pF in one block, and one unity-gain ramp_buffer (lvt folded-cascode first stage, Miller second stage) drive all 64 comparators. | With 64 columns one capacitor and one buffer cost little power per column (a budget of 100 uA for the buffer is 1.6 uA a column). The buffer is designed for the 7 pF that the comparators' Cr present while auto-zero is closed. |
 | column pitch | 2.2 um, twice the pixel pitch, with converters at the top and bottom of the array (Section IV) | Relaxed. The column is not drawn yet, so no pitch is given here. Each column holds five cap_mim_m3_1 plates of 6.92 by 6.92 um (Cp, Cr, two hold plates and the second stage's coupling capacitor), an nfet_01v8_lvt input pair of W=5 L=0.5, and a load sink of two nfet_01v8 W=12 L=2 in series. | One MIM plate alone is three times as wide as 2.2 um. The input pair is sized for the noise limit, and the load's stacked sink holds its current within 2% down to a column of 0.20 V. With 64 columns a row is short, so the column can take the width that these devices need. |
 | power-down and wake-up | Not described. The paper's sensor reads 13 Mpixel at 55 frames/s and mentions no standby. | EN low opens every current path except the held ramp master. Wake-up to a ramp reset level within 250 uV and a ready comparator takes 0.73 to 0.96 us at the five corners, against a limit of 2 us (CI's run on commit ba8821a, `signoff run signoff/aarampcolumn.toml`, wakeup bench, schematic with ramp_core extracted). Standby is 0.913 uA at ff_cold and 85 C (standby bench, same run). | The sensor is duty-cycled and wakes for each frame. The heavy bias lines (about 17 pF on the units' gate line and 16 pF on the column loads' line) are held through standby or fast-started, because a diode of a few uA would need 9 to 18 us to charge them. |
