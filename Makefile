@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
+.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator model) model-test
 
 all: netlists layout
 
@@ -70,7 +70,12 @@ ramp-mismatch: netlists layout
 	python3 scripts/ramp_mismatch.py build/signoff/aarampcolumn.sim.ramp/spec/ramp $(RAMP_SAMPLES) \
 		doc/slope_ratio_mismatch.md "$(RAMP_MISMATCH_RUN)"
 
-# Run one bench at one corner.
+# Run the model's tests alone: code law, trip law, knee search and the bench's readers.
+model-test:
+	python3 -m pytest -q tests/test_model.py
+
+# Run one bench at one corner (sim-model runs the model bench: its block runs,
+# the whole circuit's row about the knee, the column noise and the knee search).
 sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 

@@ -1,0 +1,248 @@
+"""Tests of the model, its code-density knee search and its bench's readers."""
+
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MODEL = Path(__file__).resolve().parents[1] / "model"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(MODEL))
+
+import bench  # noqa: E402
+from adc_model import Parameters, comparator_lag, convert, knee_error, lag, law_values  # noqa: E402
+from density import code_dnl, density_at, find_knee, histogram, knee_dnl, worst  # noqa: E402
+
+# A ramp with no lag and no step: the switch belongs two counts past the knee,
+# where the synchroniser counts the first coarse trip.
+SHARP = Parameters(tau=0.0, td1=0.0, td2=0.0, ratio=2.0, knee_step=0.0, lead=28.0)
+# A ramp like the circuit's at tt
+TYPICAL = Parameters(tau=0.82, td1=7.19, td2=5.45, ratio=1.9965, knee_step=0.68, lead=28.2, start_delay=1.2)
+
+
+def quiet(message):
+    pass
+
+
+# Known answers
+
+def test_sharp_ramp_gives_the_synchroniser_latency():
+    print("model: a ramp with no lag and no step has E = 2 and k = 2, and every code one step wide")
+    assert knee_error(SHARP) == pytest.approx(2.0)
+    assert find_knee(SHARP, report=quiet) == 2
+    result, _ = density_at(SHARP, 2)
+    assert abs(worst(result["fine_dnl"])) < 0.01
+    assert abs(worst(result["coarse_dnl"])) < 0.01
+
+
+@pytest.mark.parametrize("step", [-3.0, 0.68, 4.0])
+def test_knee_step_adds_to_the_knee_error(step):
+    print(f"model: a ramp knee step of {step} LSB moves E by the same amount")
+    assert knee_error(replace(SHARP, knee_step=step)) == pytest.approx(2.0 + step)
+
+
+@pytest.mark.parametrize("knee", range(-16, 16))
+def test_count_law_is_continuous_at_the_switch(knee):
+    print(f"model: with k = {knee} the law values run on by one across the switch, then by two")
+    switch = 512 + knee
+    counts = np.arange(switch - 3, switch + 3)
+    assert list(law_values(counts, knee)) == [switch - 3, switch - 2, switch - 1, switch, switch + 2, switch + 4]
+
+
+def test_comparator_lag_fits_both_delays():
+    print("model: td(s) = tc + vt/s reproduces td1 and td2 at both slopes")
+    lag_clocks, threshold = comparator_lag(7.2, 5.4, 2.0)
+    assert lag_clocks + threshold == pytest.approx(7.2)
+    assert lag_clocks + threshold / 2.0 == pytest.approx(5.4)
+    assert lag_clocks == pytest.approx(2 * 5.4 - 7.2)
+
+
+def test_steady_delays_of_the_trip_law():
+    print("model: on steady segments the trip law lags the ideal ramp by tau + td at each slope")
+    parameters = replace(SHARP, tau=0.8, td1=7.2, td2=5.4)
+    steps = np.array([200.0, 700.0])
+    codes_ideal = convert(steps, SHARP, 2)
+    codes = convert(steps, parameters, 2)
+    # Fine codes cancel against the offset; coarse codes move by tau + 2 td2 - td1
+    assert codes[0] - codes_ideal[0] == pytest.approx(0, abs=1)
+    assert codes[1] - codes_ideal[1] == pytest.approx(0.8 + 2 * 5.4 - 7.2, abs=2)
+
+
+def test_lag_of_a_ramp():
+    print("model: a first-order lag of a unit ramp settles to the ramp delayed by its time constant")
+    time = np.arange(0.0, 100.0, 0.01)
+    lagged = lag(time, 0.01, 4.0)
+    assert lagged[-1] == pytest.approx(time[-1] - 4.0, abs=1e-6)
+
+
+def test_typical_ramp_finds_a_knee_that_meets_the_rows():
+    print("model: the circuit-like ramp gives a k whose DNL meets 0.7 in both segments")
+    knee = find_knee(TYPICAL, report=quiet)
+    result, _ = density_at(TYPICAL, knee)
+    print(f"model: k = {knee}, fine {worst(result['fine_dnl']):+.3f}, coarse {worst(result['coarse_dnl']):+.3f}")
+    assert 3 <= knee <= 8
+    assert abs(worst(result["fine_dnl"])) < 0.7 and abs(worst(result["coarse_dnl"])) < 0.7
+
+
+def test_trip_law_is_monotonic_through_the_knee():
+    print("model: codes never fall as the step rises through the knee")
+    steps = np.arange(440.0, 540.0, 0.01)
+    codes = convert(steps, TYPICAL, 5)
+    assert np.all(np.diff(codes) >= 0)
+
+
+# Swapped knee
+
+def test_knee_of_the_wrong_sign_is_worse():
+    print("model: the typical ramp's k applied with the wrong sign leaves the codes about the knee further from one step")
+    knee = find_knee(TYPICAL, report=quiet)
+    assert knee > 0
+    good, offset = density_at(TYPICAL, knee)
+    bad, bad_offset = density_at(TYPICAL, -knee)
+    assert abs(worst(knee_dnl(good, knee, offset))) < abs(worst(knee_dnl(bad, -knee, bad_offset)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_knee_search_picks_the_sign_in_either_order(order):
+    print(f"model: between +k and -k listed {'upward' if order > 0 else 'downward'}, the search picks +k")
+    knee = find_knee(TYPICAL, report=quiet)
+    assert find_knee(TYPICAL, candidates=[-knee, knee][::order], report=quiet) == knee
+
+
+def test_segments_in_the_wrong_order_fail():
+    print("model: a coarse segment that falls at half the fine slope (the segments swapped) is refused")
+    with pytest.raises(ValueError, match="must differ"):
+        density_at(replace(SHARP, ratio=0.5), 2)
+    print("model: a histogram whose codes counted by one are twice as wide as those counted by two is refused")
+    codes = np.concatenate([np.repeat(np.arange(16, 500), 200), np.repeat(np.arange(500, 800, 2), 100)])
+    with pytest.raises(ValueError, match="wrong order"):
+        code_dnl(*histogram(codes), 2, 30)
+
+
+def test_codes_of_another_knee_fail():
+    print("model: a histogram read with a knee pin other than the one that made it is refused")
+    codes = convert(np.arange(0.0, 700.0, 0.01), SHARP, 2)
+    first, hits = histogram(codes)
+    with pytest.raises(ValueError, match="lattice"):
+        code_dnl(first, hits, -2, 30)
+
+
+# Truncated histogram
+
+def test_truncated_histogram_fails():
+    print("model: a sweep that stops just past the knee is refused")
+    with pytest.raises(ValueError, match="truncated"):
+        density_at(SHARP, 2, np.arange(0.0, 520.0, 0.01))
+
+
+def test_histogram_without_coarse_codes_fails():
+    print("model: a sweep that stops before the knee is refused")
+    with pytest.raises(ValueError, match="truncated"):
+        density_at(SHARP, 2, np.arange(0.0, 400.0, 0.01))
+
+
+def test_empty_histogram_fails():
+    print("model: an empty histogram is refused")
+    with pytest.raises(ValueError, match="empty"):
+        histogram([])
+
+
+# Factor of 2 in a slope
+
+def test_fine_slope_doubled_fails():
+    print("model: a fine slope twice its value (coarse over fine of 1) is refused")
+    with pytest.raises(ValueError, match="must differ"):
+        density_at(replace(SHARP, ratio=1.0), 2)
+
+
+def test_coarse_slope_doubled_fails():
+    print("model: a coarse slope twice its value (coarse over fine of 4) is refused")
+    with pytest.raises(ValueError, match="not two"):
+        density_at(replace(SHARP, ratio=4.0), 2)
+
+
+# Worst picks in both orders
+
+@pytest.mark.parametrize("values, expected", [([0.2, -0.5], -0.5), ([-0.5, 0.2], -0.5),
+                                              ([0.6, -0.3], 0.6), ([-0.3, 0.6], 0.6)])
+def test_worst_keeps_the_largest_magnitude_in_either_order(values, expected):
+    print(f"model: the worst of {values} is {expected}")
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    print("model: the worst of no values is refused")
+    with pytest.raises(ValueError):
+        worst([])
+
+
+@pytest.mark.parametrize("candidates", [[2, -3], [-3, 2]])
+def test_knee_search_is_independent_of_candidate_order(candidates):
+    print(f"model: candidates {candidates} give k = 2 for the sharp ramp in either order")
+    assert find_knee(SHARP, candidates=candidates, report=quiet) == 2
+
+
+def test_knee_search_without_candidates_fails():
+    print("model: a knee search with no candidates is refused")
+    with pytest.raises(ValueError):
+        find_knee(SHARP, candidates=[], report=quiet)
+
+
+# Missing or garbled input
+
+def test_missing_waves_fail(tmp_path):
+    print("bench: a missing waves file fails")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.read_waves(tmp_path / "row_waves.txt", ["xtop.vramp"])
+
+
+def test_garbled_waves_fail():
+    print("bench: a waves file with text in its numbers fails")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.read_waves(CASES / "model_waves_garbled.txt", ["vramp"])
+
+
+def test_waves_without_a_vector_fail():
+    print("bench: a waves file that lacks a needed vector fails")
+    with pytest.raises(bench.BenchError, match="lacks"):
+        bench.read_waves(CASES / "model_waves_short.txt", ["vramp", "compare_fine"])
+
+
+def test_waves_with_time_going_back_fail():
+    print("bench: a waves file whose time does not rise fails")
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.read_waves(CASES / "model_waves_time_back.txt", ["vramp"])
+
+
+def test_knee_pin_is_read_from_a_deck():
+    print("bench: the knee pin is read from a deck's .param line")
+    assert bench.read_knee_pin(CASES / "model_knee_pin.sp") == -3
+
+
+@pytest.mark.parametrize("name", ["model_knee_pin_missing.sp", "model_knee_pin_garbled.sp", "model_knee_pin_twice.sp"])
+def test_knee_pin_missing_or_garbled_fails(name):
+    print(f"bench: {name} gives no single whole-number knee pin and fails")
+    with pytest.raises(bench.BenchError):
+        bench.read_knee_pin(CASES / name)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    print("bench: a missing noise spectrum fails")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.read_spectrum(tmp_path / "noise_cmp.txt")
+
+
+def test_garbled_spectrum_fails():
+    print("bench: a noise spectrum with text in its numbers fails")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.read_spectrum(CASES / "model_spectrum_garbled.txt")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    print("bench: a run without signoff's variables fails")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="environment"):
+        bench.environment()
