@@ -19,6 +19,8 @@ OFFSET_CLOCKS = 128
 
 # Integrate the lags on a grid of a hundredth of a clock.
 GRID_CLOCKS = 0.01
+RIPPLE_POINTS = 64
+TINY_POWER = 1e-60
 
 
 @dataclass
@@ -149,9 +151,18 @@ def cds_weight(frequency, interval):
 
 
 def cds_noise(frequency, density, interval):
-    """rms after CDS of a noise density in units per root hertz (trapezoidal integral)."""
-    power = density**2 * cds_weight(frequency, interval)
-    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+    """rms after CDS of a noise density in units per root hertz, from a logarithmic sweep.
+
+    The weight ripples with a period of 1/dt, which a sweep of 20 points a
+    decade samples at random above about 1/(4 dt), so the density is carried
+    (log-log) onto a grid of 64 points a ripple from there up.
+    """
+    split = 1.0 / (4.0 * interval)
+    ripple_grid = np.arange(split, frequency[-1], 1.0 / (RIPPLE_POINTS * interval))
+    grid = np.concatenate([frequency[frequency < split], ripple_grid])
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.square(density) + TINY_POWER)))
+    weighted = power * cds_weight(grid, interval)
+    return float(np.sqrt(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(grid))))
 
 
 def quadrature(*parts):

@@ -12,7 +12,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(MODEL))
 
 import bench  # noqa: E402
-from adc_model import Parameters, comparator_lag, convert, knee_error, lag, law_values  # noqa: E402
+from adc_model import (Parameters, cds_noise, comparator_lag, convert, knee_error, ktc_noise, lag, law_values,  # noqa: E402
+                       output_codes, shot_noise)
+from code_law import law_value, output_code  # noqa: E402
 from density import code_dnl, density_at, find_knee, histogram, knee_dnl, worst  # noqa: E402
 
 # A ramp with no lag and no step: the switch belongs two counts past the knee,
@@ -246,3 +248,36 @@ def test_bench_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="environment"):
         bench.environment()
+
+
+# Agreement with the column code law
+
+@pytest.mark.parametrize("knee", [-16, -1, 0, 5, 15])
+def test_vector_law_matches_the_code_law(knee):
+    print(f"model: the model's vector count law and output codes equal the column code law at k = {knee}")
+    counts = np.arange(1, 768)
+    assert list(law_values(counts, knee)) == [law_value(int(count), knee) for count in counts]
+    codes = output_codes(np.append(counts, 800), 40, knee)
+    assert list(codes) == [output_code(40, int(count), knee) for count in counts] + [output_code(40, None, knee)]
+
+
+# Noise
+
+@pytest.mark.parametrize("interval", [2.3e-6, 9.4e-6, 9.6e-6])
+def test_cds_noise_of_white_noise_on_a_logarithmic_sweep(interval):
+    print(f"model: white noise of 1 uV/rtHz to 100 MHz after CDS over {interval * 1e6:.1f} us, "
+          "from a sweep of 20 points a decade, within 0.5% of the closed form")
+    frequency = np.logspace(0, 8, 161)
+    band = lambda f: 2.0 * f - np.sin(2.0 * np.pi * f * interval) / (np.pi * interval)  # noqa: E731
+    expected = 1e-6 * np.sqrt(band(1e8) - band(1.0))
+    assert cds_noise(frequency, np.full_like(frequency, 1e-6), interval) == pytest.approx(expected, rel=0.005)
+
+
+def test_ktc_noise_of_the_ramp_capacitor():
+    print("model: kT/C of 10 pF at 27 C is 20.3 uV rms")
+    assert ktc_noise(10e-12, 27.0) == pytest.approx(20.35e-6, rel=0.002)
+
+
+def test_shot_noise_of_half_a_volt():
+    print("model: shot noise of 0.5 V on 14 fF is sqrt(q V / C)")
+    assert shot_noise(0.5, 14e-15) == pytest.approx(np.sqrt(1.602176634e-19 * 0.5 / 14e-15))
