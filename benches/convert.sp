@@ -4,9 +4,9 @@ aarampcolumn whole-circuit conversion
 .include $ROOT/spice/ramp_gen.spice
 .include $ROOT/spice/aarampcolumn.spice
 
-* Knee pin k from `make knee`: this bench at tt with k = 0 read its coarse
-* mid-scale level 6.8 codes above the two-slope law, so k = 7.
-.param knee = 7
+* Knee pin k, the model's k at tt: the model bench's code-density search
+* finds 5, and its knee_pin row holds this constant to that search.
+.param knee = 5
 .csparam knee_pin = {knee}
 .csparam supply = {vdd}
 

@@ -22,7 +22,9 @@ Xbias vdd vss iref en fast_start vbn vcasn vbp vcasp vbn_ramp vcas_ramp voff vbn
 * Digital inputs, 100 ps edges through 100 Ohm
 Ven en_source 0 {vdd}
 Ren en_source en 100
-Vfast fast_source 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0)
+* Keep fast start low: the run starts from the awake operating point, and a
+* boost released after it leaves the heavy bias lines settling for microseconds.
+Vfast fast_source 0 0
 Rfast fast_source fast_start 100
 Vswreset swreset_source 0 pwl(0 {vdd} 1980n {vdd} 1980.1n 0)
 Rswreset swreset_source swreset 100

@@ -41,7 +41,9 @@ Iref vdd iref 1u
 * Row controls, 100 ps edges through 50 Ohm, each just after its clock edge
 Ven en_source 0 {vdd}
 Ren en_source en 50
-Vfast fast_source 0 pwl(0 {vdd} 600n {vdd} 600.1n 0)
+* Keep fast start low: the run starts from the awake operating point, and a
+* boost released after it leaves the heavy bias lines settling for microseconds.
+Vfast fast_source 0 0
 Rfast fast_source fast_start 50
 Vsel sel_source 0 {vdd}
 Rsel sel_source sel 50
