@@ -50,15 +50,16 @@ build/logic/convert_logic: $(LOGIC_SOURCES)
 	@echo "compile convert_logic"
 	@iverilog -g2012 -o $@ $(LOGIC_SOURCES)
 
-# Print the knee pin to hold in benches/convert.sp, from the coarse-segment code
-# error of the convert bench's levels at k = 0 and tt.
+# Print the convert bench's own knee error, the coarse-segment code error of its
+# levels at k = 0 and tt, beside the pin that benches/convert.sp holds, which
+# is the model's k at tt (make sim-model CORNER=tt).
 # The code rows miss at k = 0, so signoff sim ends non-zero; the awk step below
 # fails in turn when the run left no knee error.
 knee: netlists layout
 	-signoff sim $(CONFIG) convert --corner tt --at knee=0 --samples 0
 	@awk '/^knee_error_lsb/ { value = $$NF } END { if (value == "") { print "knee: no knee_error_lsb in the run"; exit 1 } \
 		k = (value < 0) ? -int(-value + 0.5) : int(value + 0.5); \
-		printf "knee: coarse codes %s LSB above the law at k = 0, so hold .param knee = %d in benches/convert.sp\n", value, k }' \
+		printf "knee: coarse codes %s LSB above the law at k = 0 (rounds to %d); the pin held in benches/convert.sp is the k that the model finds at tt\n", value, k }' \
 		build/signoff/aarampcolumn.sim.convert/spec/convert/tt_knee_0.0/post.log
 
 # Run the ramp bench over 100 fixed-seed mismatch samples at tt, and keep the

@@ -283,12 +283,14 @@ def ideal_value(step, ramp_zero, ramp_knee, fine, coarse):
 def circuit_knee_error(waves, level, knee_pin):
     """Knee error of the whole circuit, interpolated from its trips on both sides of the knee.
 
-    Each trip's count is taken as a continuous value: its time after the first
-    edge in clocks plus the synchroniser's two clocks, so that a trip just
-    after edge m reads m + 2, as the counter latches it. With k = 0 a fine-side value is the count
-    and a coarse-side value 2n - K; each is compared with the ideal two-slope
-    law on the ramp probed in the run, and the knee error is the mean offset of
-    the coarse steps less the mean offset of the fine steps.
+    The bench applies the count law to the trip times. Each trip's count is
+    taken as a continuous value: its time after its conversion's first edge in
+    clocks plus the synchroniser's two clocks, so that a trip just after edge m
+    reads m + 2, as the counter latches it. With k = 0 a fine-side value is the
+    count and a coarse-side value 2n - K; less the offset conversion's count,
+    each is compared with the ideal two-slope law on the ramp probed in the
+    run. The knee error is the mean offset of the coarse steps less the mean
+    offset of the fine steps.
     """
     time = waves["time"]
     vramp = waves["xtop.vramp"]
@@ -309,22 +311,25 @@ def circuit_knee_error(waves, level, knee_pin):
         if offset_trip is None or offset_trip > ROW_OFFSET_END or trip is None or trip > ROW_END:
             raise BenchError(f"column {column} did not trip in both conversions")
         step = at(time, waves[name], trip) - at(time, waves[name], ROW_ZERO_PROBE)
-        reach = (trip - ROW_FIRST_EDGE) / CLOCK + SYNCHRONISER_CLOCKS
         ideal = ideal_value(step, ramp_zero, ramp_knee, fine, coarse)
 
-        # Apply the count law with the held pin, for the codes
-        offset_count = int(np.ceil((offset_trip - ROW_OFFSET_EDGE) / CLOCK)) + 1
-        count = int(np.ceil((trip - ROW_FIRST_EDGE) / CLOCK)) + 1
+        # Count both trips, continuous for the knee error and whole for the code
+        offset_reach = (offset_trip - ROW_OFFSET_EDGE) / CLOCK + SYNCHRONISER_CLOCKS
+        reach = (trip - ROW_FIRST_EDGE) / CLOCK + SYNCHRONISER_CLOCKS
+        offset_count = int(np.ceil((offset_trip - ROW_OFFSET_EDGE) / CLOCK)) + SYNCHRONISER_CLOCKS - 1
+        count = int(np.ceil((trip - ROW_FIRST_EDGE) / CLOCK)) + SYNCHRONISER_CLOCKS - 1
         code = output_code(offset_count, count, knee_pin)
+
+        # Compare with the law on each side clear of the knee
         side = "fine" if reach <= KNEE_COUNT - FINE_CLEAR else "coarse" if reach >= KNEE_COUNT + COARSE_CLEAR else "knee"
-        value = reach if reach < KNEE_COUNT else 2.0 * reach - KNEE_COUNT
+        value = (reach if reach < KNEE_COUNT else 2.0 * reach - KNEE_COUNT) - offset_reach
         if side == "fine":
             fine_errors.append(value - ideal)
         elif side == "coarse":
             coarse_errors.append(value - ideal)
-        say(f"column {column}: step {step * 1e3:.2f} mV, law value {ideal:.2f}, count {count} ({side}), "
-            f"value at k = 0 {value - ideal:+.2f} off the law, code {code} with k = {knee_pin}")
-        rows.append((column, step / fine, count, code, side))
+        say(f"column {column}: step {step * 1e3:.2f} mV, law value {ideal:.2f}, offset count {offset_count}, "
+            f"count {count} ({side}), value at k = 0 {value - ideal:+.2f} off the law, code {code} with k = {knee_pin}")
+        rows.append((column, step / fine, offset_count, count, code, side))
     if len(fine_errors) < LEAST_STEPS or len(coarse_errors) < LEAST_STEPS:
         raise BenchError(f"{len(fine_errors)} fine-side and {len(coarse_errors)} coarse-side steps cleared the knee, "
                          f"fewer than {LEAST_STEPS} on a side")
@@ -424,7 +429,7 @@ def main():
         codes = convert(steps, parameters, knee)
         near = (steps > KNEE_COUNT - parameters.lead - 48) & (steps < KNEE_COUNT - parameters.lead + 48)
         write_csv(folder / "knee_codes_model.csv", ["step_lsb", "code"], zip(steps[near][::10], codes[near][::10]))
-        write_csv(folder / "knee_codes_circuit.csv", ["column", "step_lsb", "count", "code", "side"], circuit_rows)
+        write_csv(folder / "knee_codes_circuit.csv", ["column", "step_lsb", "offset_count", "count", "code", "side"], circuit_rows)
         write_csv(folder / "dnl.csv", ["code", "dnl", "segment"],
                   [(int(c), float(d), "fine") for c, d in zip(result["fine_codes"], result["fine_dnl"])]
                   + [(int(c), float(d), "coarse") for c, d in zip(result["coarse_codes"], result["coarse_dnl"])])

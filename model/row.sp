@@ -18,8 +18,10 @@ Model block run: the whole circuit through one row with steps about the knee
 .csparam supply = {vdd}
 
 * Photodiode scale: a level is the intended photodiode step in volts, lit in
-* a 400 ns window of the select phase before auto-zero opens, as the convert
-* bench lights its pixels. At tt the levels trip near counts 380, 420, 455
+* a 400 ns window from 300 ns, after the pixels' first reset and 1.1 us before
+* auto-zero opens. Light that ends 150 ns before auto-zero opens, as in the
+* convert bench, leaves a bright column's comparator unsettled at ss_cold,
+* with an offset of up to 8 mV that differs from column to column. At tt the levels trip near counts 380, 420, 455
 * and 485 on the fine side and 550, 600, 660 and 720 on the coarse side, so
 * that at least two stay clear of the knee on each side at every corner.
 .param photodiode_cap = 14f
@@ -47,7 +49,7 @@ Vfast fast_source 0 0
 Rfast fast_source fast_start 50
 Vsel sel_source 0 {vdd}
 Rsel sel_source sel 50
-Vrst rst_source 0 pwl(0 0 1100n 0 1100.1n {vdd} 3360n {vdd} 3360.1n 0 3520n 0 3520.1n {vdd})
+Vrst rst_source 0 pwl(0 0 100n 0 100.1n {vdd} 3360n {vdd} 3360.1n 0 3520n 0 3520.1n {vdd})
 Rrst rst_source rst_b 50
 Vaz az_source 0 pwl(0 {vdd} 1800n {vdd} 1800.1n 0)
 Raz az_source az 50
@@ -98,7 +100,7 @@ XCpd4 pd4 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
 XCpd5 pd5 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
 XCpd6 pd6 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
 XCpd7 pd7 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1
-Vwindow window 0 pwl(0 0 1250n 0 1250.1n 1 1650n 1 1650.1n 0)
+Vwindow window 0 pwl(0 0 300n 0 300.1n 1 700n 1 700.1n 0)
 Bphoto0 pd0 vss i={photodiode_cap/window*level0}*v(window)
 Bphoto1 pd1 vss i={photodiode_cap/window*level1}*v(window)
 Bphoto2 pd2 vss i={photodiode_cap/window*level2}*v(window)

@@ -41,7 +41,7 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
 
-The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 7, from `make knee`, which runs the convert bench at tt with k = 0 (`signoff sim signoff/aarampcolumn.toml convert --corner tt --at knee=0 --samples 0`, schematic netlists with ramp_core extracted) and rounds the coarse codes' offset from the two-slope law: 6.738 LSB on commit 76b0944, with the convert bench as CI runs it (6.727 LSB on commit f875b59, after the last change to the comparator, with the former pulse clock). Derive it again with `make knee` after any change to the comparator, the bias cell or the ramp.
+The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 5, the model's k at tt: the model bench (`make sim-model CORNER=tt`, see `doc/model.md`) finds it by a code-density test on its own block runs, as the k that makes the codes about the knee closest to one step wide, and its project row knee_pin holds the pin in `benches/convert.sp` to that search. The coarse codes' offset from the two-slope law at k = 0 is larger, 6.9 LSB at tt in the model and 6.738 LSB in the convert bench, because the comparator's delay changes gradually through the knee: with k = 5 the codes about the knee reach a DNL of 0.28 of their step, against 0.55 with k = 7, and the coarse codes read about 1.7 LSB above the law. The convert bench at tt with k = 5 gives a code error of 1.917 LSB (`signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0`, schematic netlists with ramp_core extracted). `make knee` still prints the convert bench's own knee error at k = 0.
 
 ## Results
 
@@ -102,10 +102,10 @@ Run the tests (the script tests, the whole sign-off, the drawn core's sign-off a
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert), `make signoff`, `make crossing`, `make knee` and `make ramp-mismatch`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert, model), `make model-test` for the model's tests alone, `make signoff`, `make crossing`, `make knee` and `make ramp-mismatch`.
 
 The column drift deck, `benches/column_drift.sp`, is not a sign-off bench. It runs one row of the bias cell and two columns with the ramp held, and prints the largest drift of a column line between the first and last count of the signal conversion in LSB. Run it at one corner with `make column-drift CORNER=corner`, and add `AT=vdd=1.98` to move the supply.
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, and the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`.
+The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`, and the model, its knee search and its bench in `doc/model.md`.
