@@ -156,7 +156,8 @@ Second review and review of the first cut
      - serious
      - The model measures tau, td1 and td2 in its own runs; the transistor knee error is interpolated from
        whole-circuit trips.
-     - model bench, knee_agreement; not yet built
+     - model bench, knee_agreement: 0.008 to 0.042 LSB over the five corners (model 6.10 to 8.32 LSB, whole circuit
+       6.07 to 8.30 LSB), from its own block runs and its own one-row whole-circuit run (`doc/model.md`)
    * - F1
      - After auto-zero the first-cut comparator rests at 0.63 V at ss_cold, under the logic threshold.
      - serious
@@ -182,7 +183,8 @@ Second review and review of the first cut
      - The ramp's own knee step was counted in the transistor knee error only.
      - serious
      - The model adds the ramp's knee step, measured as the gap at clock 512 between line fits to the two segments.
-     - model bench, knee_agreement; not yet built
+     - model bench: knee step 0.64 to 1.05 LSB over the corners, in the model's knee error; knee_agreement within
+       0.042 LSB at every corner
    * - T2
      - One-sided trim segments give a ratio of 2.04 at the middle code.
      - serious
@@ -197,7 +199,9 @@ Second review and review of the first cut
      - A comparator delay slip moves the model's knee and the transistors' alike and fails no check.
      - serious
      - The model-moving fault is the input pair drawn as nfet_01v8, which fails input_noise at ss_hot.
-     - its fault entry; not yet built
+     - drawn as nfet_01v8 at W=5 L=0.5 the pair gave 342 uV, under the row, so the fault is the pair placed from
+       the kit's nfet_01v8 symbol at its default W=1 L=0.15: input_noise 867.7 uV and the model's noise_uv
+       842.1 uV at ss_hot, knee agreement 0.22 LSB; entries comparator_pair_nfet and comparator_pair_nfet_model
 
 Review of the whole circuit
 ---------------------------
@@ -247,8 +251,9 @@ corners, on the schematic netlists with ramp_core extracted, unless it names ano
      - serious
      - None in the circuit: the model finds k at each corner and the datasheet gives the pin at each.
      - the convert bench prints the knee error before the pin: with k = 7 it reads 6.738 LSB at tt, 7.418 at
-       ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot; the model bench, knee_agreement and the
-       DNL rows are not yet built, in the pending list
+       ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot; the model bench finds k = 5, 6, 6, 4 and 5
+       at tt, ss_hot, ss_cold, ff_cold and ff_hot, with knee_agreement within 0.042 LSB, dnl_fine within 0.33 and
+       dnl_coarse within 0.325 of the step at every corner
    * - W5
      - The reset pfet_01v8 at L=0.15 leaked about 0.7 nA at ff and 85 C, and bright columns rose 37 mV between
        auto-zero and the signal conversion.
@@ -298,12 +303,14 @@ Review of the plan after the whole circuit
        exists, the pin is the model's k at tt.
      - `make knee` on commit f875b59, after the last change to the comparator: 6.727 LSB at tt, so k = 7 (it was
        11 for the first-cut comparator); again on commit 76b0944, with the convert bench's digital clock: 6.738
-       LSB, k = 7; the model's pin row is not yet built
+       LSB, k = 7; the pin is now the model's k at tt, 5, held by the project row knee_pin (0 at tt), and the
+       convert bench with k = 5 gives convert_typical 1.917 LSB at tt
    * - X4
      - The comparator-slip fault fails a transistor row only, so it never shows a figure of the model moving.
      - serious
      - The model bench prints its own noise, held at 400 uV at ss_hot, and the slip gets a second fault entry.
-     - not yet built: the model and the fault fault_comparator_pair_nfet are in the pending list
+     - model bench: noise_uv 199.1 uV at ss_hot (project row model_noise); with the slip, 842.1 uV, and the
+       entry comparator_pair_nfet_model aims at that row; comparator_pair_nfet aims at input_noise (867.7 uV)
    * - X5
      - A pre-read row by row would grow with the array and push ready past the wake-up limit.
      - serious

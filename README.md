@@ -41,15 +41,16 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
 
-The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 5, the model's k at tt: the model bench (`make sim-model CORNER=tt`, see `doc/model.md`) finds it by a code-density test on its own block runs, as the k that makes the codes about the knee closest to one step wide, and its project row knee_pin holds the pin in `benches/convert.sp` to that search. The coarse codes' offset from the two-slope law at k = 0 is larger, 6.9 LSB at tt in the model and 6.738 LSB in the convert bench, because the comparator's delay changes gradually through the knee: with k = 5 the codes about the knee reach a DNL of 0.28 of their step, against 0.55 with k = 7, and the coarse codes read about 1.7 LSB above the law. The convert bench at tt with k = 5 gives a code error of 1.917 LSB (`signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0`, schematic netlists with ramp_core extracted). `make knee` still prints the convert bench's own knee error at k = 0.
+The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 5, the model's k at tt: the model bench (`make sim-model CORNER=tt`, see `doc/model.md`) finds it by a code-density test on its own block runs, as the k that makes the codes about the knee closest to one step wide, and its project row knee_pin holds the pin in `benches/convert.sp` to that search. The coarse codes' offset from the two-slope law at k = 0 is larger, 6.9 LSB at tt in the model and 6.738 LSB in the convert bench, because the comparator's delay changes gradually through the knee: with k = 5 the codes about the knee reach a DNL of 0.28 of their step, against 0.58 with k = 7, and the coarse codes read about 1.7 LSB above the law. The convert bench at tt with k = 5 gives a code error of 1.917 LSB (`signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0`, schematic netlists with ramp_core extracted). `make knee` still prints the convert bench's own knee error at k = 0.
 
 ## Results
 
-Every figure below comes from CI's clean-clone run on commit ba8821a (`bash .ci/run`, 2208 s on 8 cores), which ran three configurations:
+Every figure below comes from CI's clean-clone run on commit ba8821a (`bash .ci/run`, 2208 s on 8 cores), which ran the three configurations A to C, except the model rows, which come from run D:
 
 - A: `signoff run signoff/aarampcolumn.toml`, the whole circuit and its blocks on the schematic netlists, with ramp_core simulated from its extracted layout in the convert, wakeup, standby, ramp, psrr and stability benches. SIGNOFF OPEN: every miss is a row not yet built.
 - B: `signoff run signoff/ramp_core.toml`, the drawn core alone, extracted. SIGNOFF PASS.
 - C: `signoff run signoff/crossing.toml`, each block's shortest bench at four crossings of supply and passives (see `doc/crossing.md`). SIGNOFF PASS.
+- D: `signoff sim signoff/aarampcolumn.toml model --corner CORNER --samples 0` on commit bd34af8, one corner a run, not yet in a CI run; see `doc/model.md`.
 
 The view column says whether ramp_core was extracted in that bench; every other cell is a schematic. Noise is an estimate from .noise. Where a bench prints more than one value, the table gives the worst and says which.
 
@@ -75,12 +76,16 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | select_overdrive (project row) | at least 0.150 V | 0.876 | 0.778 | 0.602 | 0.993 | 1.169 V | A, pixel_dc bench | schematic |
 | load_floor (project row) | at most 2% | 0.76 | 1.32 | 0.51 | 0.47 | 1.20% | A, pixel_dc bench | schematic |
 | pixel_hold (project row) | at most 100 mV/ms | 0.1 | 15.5 | 0.1 | 0.1 | 23.1 mV/ms | A, pixel_hold bench | schematic |
-| knee_agreement, dnl_fine, dnl_coarse | | not built | | | | | the Python model is later work | model |
+| knee_agreement | at most 1 LSB | 0.042 | 0.017 | 0.028 | 0.026 | 0.008 LSB | D, model bench | schematic, ramp_core extracted |
+| dnl_fine | at most 0.7 step | 0.27 | 0.33 | 0.33 | 0.12 | 0.24 step | D, model bench, k found at each corner | model |
+| dnl_coarse | at most 0.7 step | 0.28 | 0.27 | 0.275 | 0.325 | 0.275 step | D, model bench, k found at each corner | model |
+| knee_pin (project row) | held pin less k, 0 at tt | 0 (k = 5) | | | | | D, model bench; k = 6, 6, 4 and 5 at the other corners | model |
+| model_noise (project row) | at most 400 uV rms | | 199.1 uV rms | | | | D, model bench, longest trip-to-trip time | schematic, estimate from .noise |
 | logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | | | later work | |
 
 Run B also found no DRC error and an LVS match for ramp_core, and its fault top_plates_off_ramp fails LVS. Run A's fault coarse_unit_on_fine_enable (one coarse unit wired to a fine enable) fails slope_ratio. At the four crossings, run C met every row; its worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.066 us (ss, 1.62 V, -20 C, MIM low), a select overdrive of 0.602 V and a load error of 1.32%.
 
-The knee error that the pin corrects moves with the corner. With k = 7, run A's convert bench printed 6.738 LSB at tt, 7.418 at ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot, so the coarse codes at ss_cold sit 1.73 LSB high. The datasheet will give the pin for each corner once the model finds it.
+The knee error that the pin corrects moves with the corner. With k = 7, run A's convert bench printed 6.738 LSB at tt, 7.418 at ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot, so the coarse codes at ss_cold sit 1.73 LSB high. The model's code-density search finds k = 5 at tt, 6 at ss_hot, 6 at ss_cold, 4 at ff_cold and 5 at ff_hot (run D), and the pin is now held at 5, the k at tt.
 
 Outside CI, `make ramp-mismatch` runs 100 fixed-seed samples of the ramp bench at tt and writes the slope ratio's mean and 3 sigma to `doc/slope_ratio_mismatch.md`.
 

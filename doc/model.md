@@ -50,7 +50,31 @@ The auto-zero kTC on the summing node is common to both conversions of a row, so
 
 ## Results
 
-RESULTS
+Every figure below comes from `signoff sim signoff/aarampcolumn.toml model --corner CORNER --samples 0` on commit bd34af8, one corner a run, on the schematic netlists with ramp_core extracted. The knee pin held in `benches/convert.sp` was 5 in each run.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| knee_agreement_lsb | at most 1 LSB | 0.042 | 0.017 | 0.028 | 0.026 | 0.008 |
+| dnl_fine | at most 0.7 step | 0.27 | 0.33 | 0.33 | 0.12 | 0.24 |
+| dnl_coarse | at most 0.7 step | 0.28 | 0.27 | 0.275 | 0.325 | 0.275 |
+| knee_pin (k found) | | 5 | 6 | 6 | 4 | 5 |
+| knee_pin_difference | 0 at tt (project row knee_pin) | 0 | -1 | -1 | 1 | 0 |
+| noise_uv | at most 400 uV rms at ss_hot (project row model_noise) | 203.8 | 199.1 | 151.5 | 205.1 | 270.6 |
+| knee_error_model_lsb | | 6.896 | 8.100 | 8.324 | 6.097 | 6.694 |
+| knee_error_circuit_lsb | | 6.854 | 8.082 | 8.295 | 6.071 | 6.702 |
+| tau_clocks | | 0.824 | 1.020 | 0.860 | 0.674 | 0.795 |
+| td1_clocks | | 6.993 | 8.318 | 8.960 | 6.383 | 6.547 |
+| td2_clocks | | 5.196 | 6.309 | 6.813 | 4.585 | 4.698 |
+| knee_step_lsb | | 0.674 | 0.779 | 0.798 | 0.638 | 1.051 |
+| slope_ratio | | 1.9965 | 1.9990 | 1.9993 | 1.9921 | 1.9904 |
+| noise_comparator_uv | | 168.2 | 163.9 | 116.0 | 171.3 | 236.9 |
+| noise_follower_uv | | 115.1 | 113.0 | 97.5 | 112.8 | 130.7 |
+| noise_ramp_ktc_uv | | 28.8 | 31.4 | 26.4 | 26.4 | 31.4 |
+| noise_pixel_reset_uv | | 473.3 | 517.0 | 434.7 | 434.7 | 517.0 |
+
+The DNL rows use the k found at each corner, which is the pin that you set for a part held at that corner. A part run with the pin held at 5 sees the DNL of k = 5 about the knee: 0.335 of the step at ss_hot and ss_cold (0.330 with k = 6) and 0.350 at ff_cold (0.325 with k = 4), all within the 0.7 rows. The comparator's delay spread between columns (the comparator bench's knee_lsb, 3 sigma within 0.35 LSB) adds to these figures for a single column.
+
+The bench took about 4.7 minutes a corner on one core each, three corners at a time on the shared machine: 1.4 minutes for the block run, 2.8 for the row, 0.4 for the noise runs and a few seconds for the search.
 
 ## Commands
 
