@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from adc_model import convert, offset_count
+from adc_model import SIGNAL_CLOCKS, convert, offset_count
 from code_law import KNEE_COUNT, PEDESTAL
 
 # Sweep the input in steps of a hundredth of a fine LSB.
@@ -28,7 +28,7 @@ def worst(values):
 
 def uniform_input(parameters):
     """Slow uniform column steps from dark to near full scale, in fine LSB."""
-    full = KNEE_COUNT + parameters.ratio * (768 - KNEE_COUNT) - parameters.lead - FULL_SCALE_MARGIN
+    full = KNEE_COUNT + parameters.ratio * (SIGNAL_CLOCKS - KNEE_COUNT) - parameters.lead - FULL_SCALE_MARGIN
     return np.arange(0.0, full, RESOLUTION)
 
 
