@@ -74,7 +74,7 @@ Every figure below comes from `signoff sim signoff/aarampcolumn.toml model --cor
 
 The DNL rows use the k found at each corner, which is the pin that you set for a part held at that corner. A part run with the pin held at 5 sees the DNL of k = 5 about the knee: 0.335 of the step at ss_hot and ss_cold (0.330 with k = 6) and 0.350 at ff_cold (0.325 with k = 4), all within the 0.7 rows. The comparator's delay spread between columns (the comparator bench's knee_lsb, 3 sigma within 0.35 LSB) adds to these figures for a single column.
 
-The bench took about 4.7 minutes a corner on one core each, three corners at a time on the shared machine: 1.4 minutes for the block run, 2.8 for the row, 0.4 for the noise runs and a few seconds for the search.
+The bench takes about 3.4 minutes a corner on one core: 1.0 minute for the block run, 2.1 for the row, 0.4 for the noise runs and a few seconds for the search (tt alone on commit 8cc7c30, which printed the same figures at tt). Three corners at a time on the shared machine took about 4.7 minutes each.
 
 ## Commands
 
