@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from adc_model import cds_noise  # noqa: E402
+
 # Evaluate the trip-to-trip time at the middle of the range and the longest one
 # (a trip at the end of the signal conversion); both print as noise_uv, so the
 # larger is judged.
@@ -39,14 +42,6 @@ def read_spectrum(folder, name):
     return frequency, value
 
 
-def cds_weight(frequency, dt):
-    return (2.0 * np.sin(np.pi * frequency * dt)) ** 2
-
-
-def integrate(frequency, density):
-    return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
-
-
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     print(f"noise_post: reading spectra in {folder}")
@@ -65,12 +60,12 @@ def main():
     print(f"gain_col_to_cmp = {gain_reference:.4g}")
     print(f"gain_col_to_cmp_max = {float(gain.max()):.4g}")
 
-    # weight by the CDS transfer and integrate at each trip-to-trip time
+    # Weight by the CDS transfer on a grid that resolves its ripple, since the
+    # sweep's 20 points a decade alias it above about 1/(4 dt)
     scale = 1e6 / gain_reference
     for dt in (DT_MIDDLE, DT_LONGEST):
-        weight = cds_weight(frequency, dt)
-        total = integrate(frequency, noise_cmp**2 * weight)
-        pixel = integrate(frequency, (noise_col * gain) ** 2 * weight)
+        total = cds_noise(frequency, noise_cmp, dt) ** 2
+        pixel = cds_noise(frequency, noise_col * gain, dt) ** 2
         comparator = max(total - pixel, 0.0)
         print(f"cds_dt_us = {dt * 1e6:.2f}")
         print(f"noise_uv = {np.sqrt(total) * scale:.1f}")

@@ -128,6 +128,6 @@ The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`
 | The planned comparator slip, the input pair drawn as nfet_01v8 at its own W=5 L=0.5, raised input_noise at ss_hot only to 342 uV rms (noise bench on a patched copy, schematic), under the 400 uV row; an nfet_01v8_lvt pair of a tenth of the width (W=0.5) gave 333.5 uV | The comparator now has a first-stage gain of about 11 ahead of its second stage, and the regular device's flicker at 2.5 um2 stays within the row | The fault is the pair placed from the kit's nfet_01v8 symbol at its default size, W=1 L=0.15 (tests/faults/comparator_pair_nfet.patch): input_noise 867.7 uV rms and the model's noise_uv 842.1 uV rms at ss_hot, while its knee agreement stays 0.22 LSB, since both knees move together |
 | With the synchroniser's latency taken as 1.5 clocks (one flop and half a clock of mean wait), the knee error of a ramp with no lag read 1.5 LSB while the code-density search found k = 2 | A coarse code spans two codes, so its mean lies half a code further from its transition than a fine code's; the search aligns transitions, not means | The latency is 2 clocks in E and in the circuit's continuous counts: a trip just after edge m reads m + 2, as the counter latches it |
 | The circuit knee error read 22.3 LSB at ss_cold against 8.3 in the model, and 0.3 to 0.6 LSB off at the other corners | It used the signal trips alone, and each column had its own offset: up to 8 mV at ss_cold between the darkest and the brightest column, because the light, lit as in the convert bench, ended 150 ns before auto-zero opened, and a bright column's comparator (its second stage most) did not settle in time | The circuit knee error subtracts each column's offset-conversion count, as digital CDS does, and the row's light ends 1.1 us before auto-zero opens: 8.295 LSB at ss_cold, 0.028 LSB from the model, with every column within 0.06 LSB of its side's mean |
-| The CDS-weighted noise integral moved with the time between trips by more than its flicker can: the noise bench's post script gives 210.2 uV at 9.4 us and the same spectra give 194.4 uV at 9.6 us at ss_hot | The weight \|2 sin(pi f dt)\|^2 ripples with a period of 1/dt, and the .noise sweep of 20 points a decade samples it at random above about 100 kHz, where the comparator's white noise still counts | The model carries the density onto a grid of 64 points a ripple above 1/(4 dt): 199.0 uV at either time. The noise bench's post script keeps the sampled weight, so input_noise reads up to 6% high or low |
+| The CDS-weighted noise integral moved with the time between trips by more than its flicker can: the noise bench's post script gives 210.2 uV at 9.4 us and the same spectra give 194.4 uV at 9.6 us at ss_hot | The weight \|2 sin(pi f dt)\|^2 ripples with a period of 1/dt, and the .noise sweep of 20 points a decade samples it at random above about 100 kHz, where the comparator's white noise still counts | The model carries the density onto a grid of 64 points a ripple above 1/(4 dt): 199.0 uV at either time. The noise bench's post script now integrates through the same function: on CI's ss_hot spectra of commit 38355e0 it gives 199.0 uV at 9.4 us, against 210.2 uV with the sampled weight |
 
 The code-density search finds k = 5 at tt, where the coarse codes' offset from the two-slope law is 6.9 LSB in the model and 6.738 LSB in the convert bench. The comparator's delay changes gradually through the knee, over its lag of about 3.4 clocks, so the codes just past the knee are between one and two steps wide; a k near their offset declares them coarse codes one step short, and a k two lower declares them fine codes a little wide. With k = 5 the worst DNL about the knee is 0.28 of the step at tt, against 0.58 with k = 7, and the coarse codes read about 1.7 LSB above the law (the convert bench at tt: convert_typical 1.917 LSB, its coarse mid-scale level +1.74 LSB).
