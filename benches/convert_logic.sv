@@ -15,6 +15,7 @@ module convert_logic (
     assign {clock, reset_n, enable, knee, trim_select, compare} = in_vector;
 
     logic        bias_enable, fast_start, ready, select, pixel_reset_b;
+    logic        preread_select, preread_reset;
     logic        auto_zero, ramp_reset, ramp_offset;
     logic [15:0] unit_enable;
     logic [2:0]  trim;
@@ -24,6 +25,7 @@ module convert_logic (
     row_sequencer sequencer (
         .clock, .reset_n, .enable, .trim_select,
         .bias_enable, .fast_start, .ready, .select, .pixel_reset_b,
+        .preread_select, .preread_reset,
         .auto_zero, .ramp_reset, .ramp_offset, .unit_enable, .trim,
         .offset_window, .signal_window, .count, .row_done
     );
@@ -47,32 +49,14 @@ module convert_logic (
         else if (row_done) row <= !row;
     end
 
-    // Read each pixel row once while the block wakes, resetting it while
-    // selected: a pixel last reset while deselected is lifted far above its
-    // reset level when its follower's channel first rises with the column
-    logic [7:0] wake_clock;
-
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) wake_clock <= '0;
-        else if (!bias_enable) wake_clock <= '0;
-        else if (!ready && wake_clock != 8'hff) wake_clock <= wake_clock + 8'd1;
-    end
-
-    // Keep row 1 selected until the first row, so the column never drops
-    logic [1:0] preread_select, preread_reset;
-
-    assign preread_select[0] = !ready && wake_clock >= 8'd16 && wake_clock < 8'd56;
-    assign preread_reset[0] = !ready && wake_clock >= 8'd16 && wake_clock < 8'd46;
-    assign preread_select[1] = !ready && wake_clock >= 8'd66;
-    assign preread_reset[1] = !ready && wake_clock >= 8'd66 && wake_clock < 8'd96;
-
-    // Hold every pixel in reset while the block sleeps
+    // Hold every pixel in reset while the block sleeps, and apply the
+    // sequencer's pre-read to both rows at once, as the row driver does
     logic [1:0] row_select, row_reset_b;
 
-    assign row_select[0] = (select && row == 1'b0) || preread_select[0];
-    assign row_select[1] = (select && row == 1'b1) || preread_select[1];
-    assign row_reset_b[0] = bias_enable && !preread_reset[0] && (row != 1'b0 || pixel_reset_b);
-    assign row_reset_b[1] = bias_enable && !preread_reset[1] && (row != 1'b1 || pixel_reset_b);
+    assign row_select[0] = (select && row == 1'b0) || preread_select;
+    assign row_select[1] = (select && row == 1'b1) || preread_select;
+    assign row_reset_b[0] = bias_enable && !preread_reset && (row != 1'b0 || pixel_reset_b);
+    assign row_reset_b[1] = bias_enable && !preread_reset && (row != 1'b1 || pixel_reset_b);
 
     // Shift the four codes out two bits a clock after each row
     logic [39:0] readout;

@@ -2,7 +2,9 @@
 
 module row_sequencer #(
     parameter int FAST_START_CLOCKS = 60,
-    parameter int WAKE_CLOCKS = 150
+    parameter int WAKE_CLOCKS = 150,
+    parameter int PREREAD_START = 16,
+    parameter int PREREAD_RESET_CLOCKS = 30
 ) (
     input  logic        clock,
     input  logic        reset_n,
@@ -13,6 +15,8 @@ module row_sequencer #(
     output logic        ready,
     output logic        select,
     output logic        pixel_reset_b,
+    output logic        preread_select,
+    output logic        preread_reset,
     output logic        auto_zero,
     output logic        ramp_reset,
     output logic        ramp_offset,
@@ -99,6 +103,8 @@ module row_sequencer #(
             bias_enable <= 1'b0;
             fast_start <= 1'b0;
             ready <= 1'b0;
+            preread_select <= 1'b0;
+            preread_reset <= 1'b0;
             select <= 1'b0;
             pixel_reset_b <= 1'b1;
             auto_zero <= 1'b0;
@@ -115,6 +121,14 @@ module row_sequencer #(
             fast_start <= enable && !awake && wake_count < WAKE_BITS'(FAST_START_CLOCKS);
             ready <= awake;
             trim <= trim_select;
+
+            // Pre-read every pixel row at once inside the wake-up count: the row
+            // driver selects all rows from clock 16 until ready and resets them for
+            // the first 30 of those clocks, because a pixel last reset while
+            // deselected is lifted above VDD on its first select.
+            preread_select <= enable && !awake && wake_count >= WAKE_BITS'(PREREAD_START);
+            preread_reset <= enable && !awake && wake_count >= WAKE_BITS'(PREREAD_START)
+                             && wake_count < WAKE_BITS'(PREREAD_START + PREREAD_RESET_CLOCKS);
 
             // Hold the ramp at its reset level while asleep and between conversions
             select <= awake;
