@@ -234,11 +234,12 @@ stop when time > 12.385u
 * at finer steps, and at 1 ns it stays within 0.02 LSB of them
 tran 1n 33.6u 0 1n
 
-* Check the schedule that the light windows assume (each pixel row is first
-* selected once while the block wakes)
+* Check the schedule that the light windows assume. The pre-read selects both
+* rows from wake-up clock 16 until ready, and row 0 stays selected into the
+* first row, so the first row starts where row 1 is deselected.
 let t_select0 = -1
 let t_select1 = -1
-meas tran t_select0 when v(sel0)=$&half rise=2
+meas tran t_select0 when v(sel1)=$&half fall=1
 meas tran t_select1 when v(sel1)=$&half rise=2
 if abs(t_select0 - 1.555u) gt 2n or abs(t_select1 - 12.155u) gt 2n
   echo "convert: the rows are not selected at 1.555 and 12.155 us, where the light windows sit"
@@ -361,7 +362,7 @@ stop when time > 22.985u
 resume
 
 let t_select2 = -1
-meas tran t_select2 when v(sel0)=$&half rise=3
+meas tran t_select2 when v(sel0)=$&half rise=2
 if abs(t_select2 - 22.755u) gt 2n
   echo "convert: the third row is not selected at 22.755 us, where its light window sits"
   quit 1
