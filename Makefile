@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
+.PHONY: all netlists layout picture clean signoff test crossing knee column-drift ramp-mismatch logic flow flow-picture $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator)
 
 all: netlists layout
 
@@ -82,6 +82,19 @@ column-drift: netlists layout
 	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "column_drift"\ndeck = "benches/column_drift.sp"\n' \
 		> build/column_drift/column_drift.toml
 	signoff sim build/column_drift/column_drift.toml column_drift --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# Run the logic bench against the model's code law and the reset test.
+logic:
+	python3 tb/logic_bench.py
+
+# Take the column logic through the stock OpenROAD flow into build/flow/.
+flow:
+	python3 flow/flow.py
+
+# Render the routed column logic that doc/ carries.
+FLOW_GDS := build/flow/results/sky130hd/column_logic/base/6_final.gds
+flow-picture:
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/column_logic_layout.png 640 640
 
 signoff: netlists layout
 	signoff run $(CONFIG)

@@ -1,4 +1,4 @@
-"""Layout picture of ramp_core"""
+"""Layout picture"""
 
 import os
 import sys
@@ -7,10 +7,11 @@ import klayout.lay as lay
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: render.py LAYOUT.gds PICTURE.png")
+    if len(sys.argv) not in (3, 5):
+        print("usage: render.py LAYOUT.gds PICTURE.png [WIDTH HEIGHT]")
         return 2
     layout_path, picture_path = sys.argv[1], sys.argv[2]
+    width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) == 5 else (680, 900)
     if not os.path.isfile(layout_path):
         print(f"render: {layout_path} is missing, run make layout first")
         return 1
@@ -28,7 +29,7 @@ def main():
     view.zoom_fit()
 
     # Save a small picture of the whole cell
-    view.save_image(picture_path, 680, 900)
+    view.save_image(picture_path, width, height)
     print(f"render: wrote {picture_path}")
     return 0
 
