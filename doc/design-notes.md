@@ -118,3 +118,11 @@ The bench integrates the current out of the comparator into vbn and into vramp o
 At every corner the charge after the change stays within 0.0002 fC on vbn and 0.001 fC on vramp. The noise bench (`signoff sim signoff/aarampcolumn.toml noise --corner ss_hot`, an estimate from .noise on the schematic) gives 222 uV rms in all, 175 uV of it from the comparator, at the longest trip-to-trip time.
 
 The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`, schematic) still meets its rows with the new comparator: 0.786 us at tt and 0.936 us at ss_cold, with the probe comparator's current settled by 0.62 and 0.72 us. The knee pin k = 11 of the first-cut comparator, whose knee error was about 7.4 LSB at tt against 3.1 LSB now, was derived again with `make knee` on the flat-field convert bench: 6.727 LSB on commit f875b59, so k = 7.
+
+## Column logic and its flow
+
+| failure | cause | fix |
+| --- | --- | --- |
+| The pre-read lived in the convert bench's logic wrapper, one row after the other (X5) | The product's row logic had no pre-read, and a pre-read row by row grows with the array. | row_sequencer drives preread_select (wake-up clock 16 until ready) and preread_reset (clocks 16 to 45), which the row driver applies to every row at once; the wrapper drives both bench rows from them. |
+| The convert bench stopped at its schedule check ("the rows are not selected at 1.555 and 12.155 us") | The check took the first row's start from the second rise of row 0's select, but row 0 now stays selected from the pre-read into the first row. | The deck takes the first row's start where row 1 is deselected, and the third row's from the second rise of row 0's select. |
+| The routed column logic missed 100 MHz at the slow corner by 0.69 ns after global routing (489 endpoints) | The flow mapped each column's offset subtraction onto the kit's ripple full adders (fa_1, about 1.1 ns a bit at ss, 1.60 V, 100 C). | The flow leaves the adders to ABC (ADDER_MAP_FILE empty): +0.73 ns after global routing. |
