@@ -38,8 +38,9 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | ramp_gen | SPICE | vdd vss vramp unit_en0..15 trim0..2 swreset swoffset en fast_start, bias lines | ramp_core, ramp_ctrl, ramp_buffer and the kit cells that bring each digital input in |
 | aarampcolumn | SPICE | per-block supplies, iref, row controls, pd0..3, compare0..3 | bias, ramp_gen and four columns with their kit-cell drivers, as the convert bench uses them |
 | reset_driver | SPICE | vdd vss in out | the row's pixel reset driver: a kit buffer that releases the row line through about 80 kOhm into 0.3 pF, so that each reset switch's channel charge drains to VDD |
-| row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count |
+| row_sequencer | SystemVerilog | clock reset_n enable trim_select, row controls, preread_select preread_reset, unit_enable[15:0], windows, count | the 1060-clock row with a 16-clock lead before each conversion, and the wake-up count with the pre-read of every pixel row at once |
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
+| column_logic | SystemVerilog | clock reset_n enable trim_select knee compare[63:0], the sequencer's controls, readout_code[9:0] readout_valid readout_first | one row sequencer and 64 column counters with a column-addressed readout bus; the block of the OpenROAD flow in `flow/` |
 
 The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 7, from `make knee`, which runs the convert bench at tt with k = 0 (`signoff sim signoff/aarampcolumn.toml convert --corner tt --at knee=0 --samples 0`, schematic netlists with ramp_core extracted) and rounds the coarse codes' offset from the two-slope law: 6.738 LSB on commit 76b0944, with the convert bench as CI runs it (6.727 LSB on commit f875b59, after the last change to the comparator, with the former pulse clock). Derive it again with `make knee` after any change to the comparator, the bias cell or the ramp.
 
@@ -102,10 +103,10 @@ Run the tests (the script tests, the whole sign-off, the drawn core's sign-off a
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert), `make signoff`, `make crossing`, `make knee` and `make ramp-mismatch`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert), `make signoff`, `make crossing`, `make knee`, `make ramp-mismatch`, `make logic` (the logic bench and reset test), `make flow` (the OpenROAD flow of the column logic) and `make flow-picture`.
 
 The column drift deck, `benches/column_drift.sp`, is not a sign-off bench. It runs one row of the bias cell and two columns with the ramp held, and prints the largest drift of a column line between the first and last count of the signal conversion in LSB. Run it at one corner with `make column-drift CORNER=corner`, and add `AT=vdd=1.98` to move the supply.
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, and the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`.
+The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, the logic, its benches and its flow in `doc/logic.md`, and the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`.
