@@ -123,6 +123,6 @@ The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`
 
 | failure | cause | fix |
 | --- | --- | --- |
-| The pre-read lived in the convert bench's logic wrapper, one row after the other (X5) | The product's row logic had no pre-read, and a pre-read row by row grows with the array. | row_sequencer drives preread_select (wake-up clock 16 until ready) and preread_reset (clocks 16 to 45), which the row driver applies to every row at once; the wrapper drives both bench rows from them. With it, `signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0` on commit d0051f5 gives a code error of 2.110 LSB (2.184 before) and a knee error of 5.604 LSB against the law at k = 0 (6.738 before), so `make knee` would now round to k = 6 where the deck holds 7. |
+| The pre-read lived in the convert bench's logic wrapper, one row after the other (X5) | The product's row logic had no pre-read, and a pre-read row by row grows with the array. | row_sequencer drives preread_select (wake-up clock 16 until ready) and preread_reset (clocks 16 to 45), which the row driver applies to every row at once; the wrapper drives both bench rows from them. With it, `signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0` on commit d0051f5 gives a code error of 2.110 LSB (2.184 before) and a knee error of 5.604 LSB against the law at k = 0 (6.738 before). That knee error rests on the first row's one coarse level (code error -1.40 LSB at k = 7), whose pixel now stays selected from the pre-read into the first row, so `make knee` would now round to k = 6 where the deck holds 7. |
 | The convert bench stopped at its schedule check ("the rows are not selected at 1.555 and 12.155 us") | The check took the first row's start from the second rise of row 0's select, but row 0 now stays selected from the pre-read into the first row. | The deck takes the first row's start where row 1 is deselected, and the third row's from the second rise of row 0's select. |
 | The routed column logic missed 100 MHz at the slow corner by 0.69 ns after global routing (489 endpoints) | The flow mapped each column's offset subtraction onto the kit's ripple full adders (fa_1, about 1.1 ns a bit at ss, 1.60 V, 100 C). | The flow leaves the adders to ABC (ADDER_MAP_FILE empty): +0.73 ns after global routing. |
