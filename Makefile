@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard xschem/$(c).sch),$(NETLIST_DIR)/$(c).spice))
 
-.PHONY: all netlists layout picture clean signoff signoff-main signoff-core test crossing knee column-drift bright-light ramp-mismatch $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator model) model-test
+.PHONY: all netlists layout picture clean signoff signoff-main signoff-core test crossing knee column-drift bright-light ramp-mismatch logic flow flow-picture $(addprefix sim-,convert wakeup standby ramp psrr stability noise comparator model) model-test
 
 all: netlists layout
 
@@ -97,6 +97,19 @@ bright-light: netlists layout
 	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "bright_light"\ndeck = "benches/bright_light.sp"\n' \
 		> build/bright_light/bright_light.toml
 	signoff sim build/bright_light/bright_light.toml bright_light --corner $(CORNER) -j 1 $(if $(AT),--at $(AT))
+
+# Run the logic bench against the model's code law and the reset test.
+logic:
+	python3 tb/logic_bench.py
+
+# Take the column logic through the stock OpenROAD flow into build/flow/.
+flow:
+	python3 flow/flow.py
+
+# Render the routed column logic that doc/ carries.
+FLOW_GDS := build/flow/results/sky130hd/column_logic/base/6_final.gds
+flow-picture:
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/column_logic_layout.png --size 640 640 --layers 68/20,69/20,70/20,71/20,72/20
 
 signoff: netlists layout
 	signoff run $(CONFIG)

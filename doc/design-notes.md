@@ -55,7 +55,7 @@ Each entry records a design failure met while building aarampcolumn, its cause a
 | --- | --- | --- |
 | The logic ran about twice as fast as the clock | With adc_bridge in_low below in_high the clock passes through an unknown state, and 0 to x to 1 gives two rising edges. | One threshold at VDD/2 on the clock bridge. |
 | A second transient left the logic where it stopped | A second tran in the same ngspice process, with or without reset, does not restart the Icarus simulation. | One transient with stop, alter and resume for the first pass. |
-| Dark pixels read 0 in the first rows after wake-up | A pixel last reset while deselected (the sleep reset) is lifted about 220 mV above VDD on its first select with the drain-side pfet select: the column rises from 0 V and the follower channel bootstraps the photodiode, which leaks back over microseconds. | During wake-up each pixel row is selected and reset once, so every pixel was last reset while selected. This lives in the bench's logic wrapper and is listed as open for the product. |
+| Dark pixels read 0 in the first rows after wake-up | A pixel last reset while deselected (the sleep reset) is lifted about 220 mV above VDD on its first select with the drain-side pfet select: the column rises from 0 V and the follower channel bootstraps the photodiode, which leaks back over microseconds. | During wake-up each pixel row is selected and reset once, so every pixel was last reset while selected: first in the bench's logic wrapper, now in row_sequencer as one pre-read pulse for every row at once (section Column logic and its flow). The wakeup bench's pixel follows it (`signoff sim signoff/aarampcolumn.toml wakeup --corner tt --samples 0`, commit e39961b, schematic with ramp_core extracted): the first row's column lies 1.0 mV from the second row's, against 237.8 mV with the pre-read left out of a scratch copy of the deck, whose photodiode then sat 17 mV over VDD at the first row. |
 | The ramp never ran from a cold operating point | The held vbn_ramp line starts at 0 V, and its 0.24 uA master needs tens of microseconds. | The bench starts awake and sleeps from 20 ns until the logic wakes it. |
 | Knee levels placed by column-step interpolation missed by 3 to 40 counts | The pixel transfer depends on its history and level. | Probe the photodiode and column before each pixel's light, and correct the trials with fractional trip counts. |
 | The flat-field convert bench stopped at parsing ("Mismatch: 0 formal but 1 actual params") | ngspice passes m on an instance of the column subcircuit into its child subcircuits as a parameter, and an m on a kit cell breaks the parse of unrelated subcircuits. | The 60 further columns are their pixel, load and comparator, each with m=60, and their controls come from one larger kit cell each. |
@@ -131,3 +131,11 @@ The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`
 | The CDS-weighted noise integral moved with the time between trips by more than its flicker can: the noise bench's post script gives 210.2 uV at 9.4 us and the same spectra give 194.4 uV at 9.6 us at ss_hot | The weight \|2 sin(pi f dt)\|^2 ripples with a period of 1/dt, and the .noise sweep of 20 points a decade samples it at random above about 100 kHz, where the comparator's white noise still counts | The model carries the density onto a grid of 64 points a ripple above 1/(4 dt): 199.0 uV at either time. The noise bench's post script now integrates through the same function: on CI's ss_hot spectra of commit 38355e0 it gives 199.0 uV at 9.4 us, against 210.2 uV with the sampled weight |
 
 The code-density search finds k = 5 at tt, where the coarse codes' offset from the two-slope law is 6.9 LSB in the model and 6.738 LSB in the convert bench. The comparator's delay changes gradually through the knee, over its lag of about 3.4 clocks, so the codes just past the knee are between one and two steps wide; a k near their offset declares them coarse codes one step short, and a k two lower declares them fine codes a little wide. With k = 5 the worst DNL about the knee is 0.28 of the step at tt, against 0.58 with k = 7, and the coarse codes read about 1.7 LSB above the law (the convert bench at tt: convert_typical 1.917 LSB, its coarse mid-scale level +1.74 LSB).
+
+## Column logic and its flow
+
+| failure | cause | fix |
+| --- | --- | --- |
+| The pre-read lived in the convert bench's logic wrapper, one row after the other (X5) | The product's row logic had no pre-read, and a pre-read row by row grows with the array. | row_sequencer drives preread_select (wake-up clock 16 until ready) and preread_reset (clocks 16 to 45), which the row driver applies to every row at once; the wrapper drives both bench rows from them. With it, `signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0` on commit d0051f5 gives a code error of 2.110 LSB (2.184 before) and a knee error of 5.604 LSB against the law at k = 0 (6.738 before). That knee error rests on the first row's one coarse level (code error -1.40 LSB at k = 7), whose pixel now stays selected from the pre-read into the first row, so `make knee` would now round to k = 6 where the deck holds 7. |
+| The convert bench stopped at its schedule check ("the rows are not selected at 1.555 and 12.155 us") | The check took the first row's start from the second rise of row 0's select, but row 0 now stays selected from the pre-read into the first row. | The deck takes the first row's start where row 1 is deselected, and the third row's from the second rise of row 0's select. |
+| The routed column logic missed 100 MHz at the slow corner by 0.69 ns after global routing (489 endpoints) | The flow mapped each column's offset subtraction onto the kit's ripple full adders (fa_1, about 1.1 ns a bit at ss, 1.60 V, 100 C). | The flow leaves the adders to ABC (ADDER_MAP_FILE empty): +0.73 ns after global routing. |
