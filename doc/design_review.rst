@@ -315,5 +315,9 @@ Review of the plan after the whole circuit
      - A pre-read row by row would grow with the array and push ready past the wake-up limit.
      - serious
      - One pre-read pulse inside the wake-up count, applied to every row at once.
-     - not yet built: pixel_wake_preread is in the pending list; the pre-read lives in the convert bench's logic
-       wrapper
+     - row_sequencer drives preread_select (wake-up clock 16 until ready) and preread_reset (clocks 16 to 45); the
+       convert bench's wrapper applies them to both its pixel rows, and the wakeup bench's pixel follows them,
+       its first row right after ready: at tt its column at the end of select lies 1.0 mV from the second row's,
+       against 237.8 mV with the pre-read left out of a scratch copy of the deck (`signoff sim
+       signoff/aarampcolumn.toml wakeup --corner tt --samples 0`, commit e39961b); ready stays at wake-up clock
+       150 and the wakeup row at every corner (see the README's results)
