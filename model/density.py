@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from adc_model import SIGNAL_CLOCKS, convert, offset_count
+from adc_model import SIGNAL_CLOCKS, convert, knee_error, offset_count
 from code_law import KNEE_COUNT, PEDESTAL
 
 # Sweep the input in steps of a hundredth of a fine LSB.
@@ -16,6 +16,9 @@ STEP_MARGIN = 32
 LEAST_CODES = 48
 # Accept a coarse step within this share of twice the fine step.
 RATIO_TOLERANCE = 0.25
+# Hold the codes about the knee within half a step of one step wide, the most
+# that rounding a sharp knee's error to a whole pin leaves.
+KNEE_DNL_BOUND = 0.5
 
 
 def worst(values):
@@ -117,19 +120,25 @@ def density_at(parameters, knee, steps=None):
 
 
 def find_knee(parameters, candidates=KNEE_CANDIDATES, report=print):
-    """The knee pin that makes the codes about the knee closest to one step wide.
+    """The knee pin nearest the knee error E among those that keep the codes about the knee within half a step.
 
-    Each candidate's worst |DNL| about the switch is compared; a tie goes to the
-    candidate listed first.
+    A pin below E starts the count by two early and leaves the coarse codes E - k
+    high; a pin above it counts the transition's codes by one and widens them.
+    Among the pins whose worst |DNL| about the switch stays within
+    KNEE_DNL_BOUND, the one nearest E leaves the coarse codes least offset; when
+    none does, the pin of least DNL. A tie goes to the candidate listed first.
     """
     steps = uniform_input(parameters)
-    best = None
+    error = knee_error(parameters)
+    scored = []
     for knee in candidates:
         result, offset = density_at(parameters, knee, steps)
         worst_near = abs(worst(knee_dnl(result, knee, offset)))
         report(f"density: k = {knee:+d}, worst |DNL| about the knee {worst_near:.3f}")
-        if best is None or worst_near < best[1]:
-            best = (knee, worst_near)
-    if best is None:
+        scored.append((knee, worst_near))
+    if not scored:
         raise ValueError("no knee candidate was given")
-    return best[0]
+    within = [(knee, dnl) for knee, dnl in scored if dnl <= KNEE_DNL_BOUND]
+    if within:
+        return min(within, key=lambda pair: abs(pair[0] - error))[0]
+    return min(scored, key=lambda pair: pair[1])[0]

@@ -88,6 +88,18 @@ def test_typical_ramp_finds_a_knee_that_meets_the_rows():
     assert abs(worst(result["fine_dnl"])) < 0.7 and abs(worst(result["coarse_dnl"])) < 0.7
 
 
+def test_knee_search_takes_the_pin_nearest_the_knee_error_within_half_a_step():
+    print("model: the search's k keeps the codes about the knee within half a step, and no pin nearer E does")
+    knee = find_knee(TYPICAL, report=quiet)
+    error = knee_error(TYPICAL)
+    result, offset = density_at(TYPICAL, knee)
+    assert abs(worst(knee_dnl(result, knee, offset))) <= 0.5
+    for other in (knee - 1, knee + 1):
+        if abs(other - error) < abs(knee - error):
+            other_result, other_offset = density_at(TYPICAL, other)
+            assert abs(worst(knee_dnl(other_result, other, other_offset))) > 0.5
+
+
 def test_trip_law_is_monotonic_through_the_knee():
     print("model: codes never fall as the step rises through the knee")
     steps = np.arange(440.0, 540.0, 0.01)
