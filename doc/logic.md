@@ -109,13 +109,13 @@ A run that compares fewer than 1000 codes, crashes or prints a line that the scr
 
 The reset test asserts reset with every input unknown, the clock too, then runs the clock in reset with the inputs unknown and then random, and releases reset under random inputs. At each step it checks every output of `row_sequencer`, `column_counter` and `column_logic` for unknown or floating bits, and it prints their count as unknown_outputs.
 
-The fault `tests/faults/count_by_two_early.patch` starts the count by two one clock early in a copy. The bench then reads one code low at the count just below the switch in every row.
+The fault `tests/faults/count_by_two_early.patch` starts the count by two one clock early in a copy. The bench then reads a code one low at the count just below the switch, at least once in every row.
 
 | run | figure | result |
 | --- | --- | --- |
 | `signoff sim signoff/aarampcolumn.toml logic --corner tt` | logic.mismatches | 0 of 1280 codes |
 | the same | logic.unknown_outputs | 0 |
-| the fault count_by_two_early | logic.mismatches | 22 |
+| the fault count_by_two_early, planted by signoff's fault check (`signoff run` with `--only faults` on a copy of the configuration that holds this fault alone) | logic.mismatches | 22, so logic_bench fails |
 
 The bench takes about 17 s on one core.
 
@@ -129,7 +129,7 @@ signoff sim signoff/aarampcolumn.toml flow --corner tt
 
 The SDC budgets 2 ns of each period outside the block for the control inputs and the outputs, and it bounds each comparator input to its synchroniser by 5 ns with no hold check, since a comparator switches at any time. `flow/report.tcl` keeps the worst paths of each corner in `build/flow/report_slow.log` and `report_fast.log`.
 
-The figures below come from `python3 flow/flow.py` on commit COMMIT, which took 50.6 minutes with OpenROAD on two threads, 39.5 of them in detailed routing.
+The figures below come from `python3 flow/flow.py` on commit 04844c8, which took 50.6 minutes with OpenROAD on two threads, 39.5 of them in detailed routing.
 
 | figure | slow corner | fast corner |
 | --- | --- | --- |
