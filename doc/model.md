@@ -19,7 +19,7 @@ Times are in clocks of 10 ns, counted from the clock edge that starts the conver
 
 The two lags change the comparator's delay gradually through the knee, so the codes stay monotonic. The comparator's lag tc is the stage's own time constant: on a steep slope the trip comes sooner by the threshold's share, `vt/s`, and not by the lag.
 
-The code-density search (`model/density.py`) sweeps a column step from dark to near full scale in steps of 0.01 LSB through the model, takes the histogram of the output codes, and divides each code's width by its step: one fine step for a code counted by one, and two fine steps for a code counted by two, the fine step being the mean width of fine codes away from the knee. It tries every k from -16 to 15 and keeps the one whose codes within 16 law values of the switch have the smallest worst |DNL|. It refuses a histogram that is empty, holds fewer than 48 whole codes on a side, holds codes off the count law's lattice, or whose coarse codes are not within 25% of two fine steps wide (a slope off by a factor of two, or the segments in the wrong order).
+The code-density search (`model/density.py`) sweeps a column step from dark to near full scale in steps of 0.01 LSB through the model, takes the histogram of the output codes, and divides each code's width by its step: one fine step for a code counted by one, and two fine steps for a code counted by two, the fine step being the mean width of fine codes away from the knee. It tries every k from -16 to 15, takes the worst |DNL| of the codes within 16 law values of the switch for each, and keeps the k nearest the knee error E among those whose worst |DNL| stays within half a step, the most that rounding a sharp knee's error to a whole pin leaves (the k of least DNL if none does). A k below E starts the count by two early and leaves the coarse codes E - k high; a k above it counts the transition's codes by one and widens them. The search so keeps the coarse codes nearest the law that its DNL bound allows: at tt the least DNL (0.28 at k = 5) left the coarse codes 1.9 LSB high and the knee-band codes of one convert mismatch sample 3.1 LSB high, over the convert rows' 3 LSB, where k = 6 gives 0.44 of a step. It refuses a histogram that is empty, holds fewer than 48 whole codes on a side, holds codes off the count law's lattice, or whose coarse codes are not within 25% of two fine steps wide (a slope off by a factor of two, or the segments in the wrong order).
 
 ## Command bench
 
