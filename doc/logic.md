@@ -143,7 +143,7 @@ The figures below come from `python3 flow/flow.py` on commit 04844c8, which took
 | die | 514 by 514 um, 45% core utilization before repair, 51% after |
 | cells | 12,458, of them 2,244 flip-flops |
 
-Detailed routing takes most of the time. Each of its passes begins with a pin access of about 4.7 minutes, and the flow's antenna repair after routing inserted diodes and routed the block again twice. An antenna margin of 20% after global routing (a POST_GLOBAL_ROUTE_TCL hook) still left 4 antenna violations to that repair, so it was not kept. Set FLOW_THREADS to give OpenROAD more than its default of two threads where the cores are free.
+Detailed routing takes most of the time. Each of its passes begins with a pin access of about 4.7 minutes, and the flow's antenna repair after routing inserted diodes and routed the block again twice. `signoff sim signoff/aarampcolumn.toml flow --corner tt` on commit b34ab47 gave the same figures in 57.5 minutes. An antenna margin of 20% after global routing (a POST_GLOBAL_ROUTE_TCL hook) still left 4 antenna violations to that repair, so it was not kept. Set FLOW_THREADS to give OpenROAD more than its default of two threads where the cores are free.
 
 ![column_logic routed](column_logic_layout.png)
 
