@@ -56,7 +56,11 @@ def main():
     # Start from an empty build folder
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    environment = dict(os.environ, DESIGN_CONFIG=str(ROOT / "flow" / "config.mk"), WORK_HOME=str(WORK),
+    # Drop the calling make's job server, since a parallel stock flow races
+    # its own floorplan against synthesis and stops on a clean build
+    inherited = {name: value for name, value in os.environ.items()
+                 if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment = dict(inherited, DESIGN_CONFIG=str(ROOT / "flow" / "config.mk"), WORK_HOME=str(WORK),
                        PROJECT_ROOT=str(ROOT), NUM_CORES=THREADS, FLOW_VARIANT="base")
 
     # Run the stock flow to the routed, filled block

@@ -42,57 +42,61 @@ Leaf cells are xschem schematics in `xschem/`, and the levels above them are han
 | column_counter | SystemVerilog | clock reset_n compare knee[4:0] windows count row_done, code[9:0] | synchroniser, count by one then by two from 512 + k, offset subtraction, pedestal of 16, clamp |
 | column_logic | SystemVerilog | clock reset_n enable trim_select knee compare[63:0], the sequencer's controls, readout_code[9:0] readout_valid readout_first | one row sequencer and 64 column counters with a column-addressed readout bus; the block of the OpenROAD flow in `flow/` |
 
-The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 5, the model's k at tt: the model bench (`make sim-model CORNER=tt`, see `doc/model.md`) finds it by a code-density test on its own block runs, as the k that makes the codes about the knee closest to one step wide, and its project row knee_pin holds the pin in `benches/convert.sp` to that search. The coarse codes' offset from the two-slope law at k = 0 is larger, 6.9 LSB at tt in the model and 6.738 LSB in the convert bench, because the comparator's delay changes gradually through the knee: with k = 5 the codes about the knee reach a DNL of 0.28 of their step, against 0.58 with k = 7, and the coarse codes read about 1.7 LSB above the law. The convert bench at tt with k = 5 gives a code error of 1.917 LSB (`signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0`, schematic netlists with ramp_core extracted). `make knee` still prints the convert bench's own knee error at k = 0.
+The output code is the signal value less the offset code plus a pedestal of 16, clamped to 0..1023. The knee pin k is held at 6, the model's k at tt: the model bench (`make sim-model CORNER=tt`, see `doc/model.md`) runs its own block simulations, finds k by a code-density search as the pin nearest the knee error among those that keep the codes about the knee within half a step of one step wide, and its project row knee_pin holds the pin in `benches/convert.sp` to that search. The datasheet, `doc/datasheet.md`, gives the pin for each corner (k = 7 at ss_hot and ss_cold, 5 at ff_cold, 6 at ff_hot). `make knee` still prints the convert bench's own knee error at k = 0.
 
 ## Results
 
-Every figure below comes from CI's clean-clone run on commit ba8821a (`bash .ci/run`, 2208 s on 8 cores), which ran the three configurations A to C, except the model rows, which come from run D:
+The table is the datasheet's. Its runs:
 
-- A: `signoff run signoff/aarampcolumn.toml`, the whole circuit and its blocks on the schematic netlists, with ramp_core simulated from its extracted layout in the convert, wakeup, standby, ramp, psrr and stability benches. SIGNOFF OPEN: every miss is a row not yet built.
-- B: `signoff run signoff/ramp_core.toml`, the drawn core alone, extracted. SIGNOFF PASS.
-- C: `signoff run signoff/crossing.toml`, each block's shortest bench at four crossings of supply and passives (see `doc/crossing.md`). SIGNOFF PASS.
-- D: `signoff sim signoff/aarampcolumn.toml model --corner CORNER --samples 0` on commit bd34af8, one corner a run, not yet in a CI run; see `doc/model.md`.
+- E: `signoff run` of `signoff/aarampcolumn.toml` without its flow bench (a copy in build/, so that the flow could run on its own), commit 27610e6: every row not marked otherwise. SIGNOFF FAIL only for the two flow rows it left out and for convert_mismatch at the pin of that commit (k = 5, 3.111 LSB); the pin then moved to 6 (run F).
+- F: `signoff sim` of the convert bench (five corners and the three samples at tt) and of the model bench (five corners) on commit 3386f89, with k = 6: the convert and model rows.
+- G: `python3 flow/flow.py`, the flow bench's command, on commit 04844c8 (50.6 minutes on two OpenROAD threads): the flow rows.
+- B: `signoff run signoff/ramp_core.toml`, the drawn core alone, extracted, from CI's run on commit ba8821a. SIGNOFF PASS.
+- C: `signoff run signoff/crossing.toml`, each block's shortest bench at four crossings of supply and passives (see `doc/crossing.md`), from CI's run on commit ba8821a. SIGNOFF PASS.
 
 The view column says whether ramp_core was extracted in that bench; every other cell is a schematic. Noise is an estimate from .noise. Where a bench prints more than one value, the table gives the worst and says which.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run | view |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| convert_typical | at most 3 LSB | 2.184 LSB | | | | | A, convert bench, k = 7 | schematic, ramp_core extracted |
-| convert_corners | at most 6 LSB | 2.184 | 1.876 | 1.731 | 0.997 | 1.703 LSB | A, convert bench, k = 7 | schematic, ramp_core extracted |
-| convert_mismatch (project row) | at most 3 LSB | 1.807 LSB (1.344 to 1.807 over 3 samples) | | | | | A, convert bench, 3 fixed-seed samples | schematic, ramp_core extracted |
-| column_drift (project row) | at most 0.5 LSB | 0.344 | 0.467 | 0.349 | 0.298 | 0.438 LSB | A, convert bench | schematic, ramp_core extracted |
-| column_power | at most 50 uW | 19.71 uW | | | | | A, convert bench, averaged over a row | schematic, ramp_core extracted |
-| wakeup | at most 2 us | 0.801 | 0.899 | 0.956 | 0.734 | 0.951 us | A, wakeup bench | schematic, ramp_core extracted |
-| wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.899 | 0.956 | 0.734 | 0.951 us | A, wakeup bench | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | A, standby bench | schematic, ramp_core extracted |
-| slope_ratio | 1.97 to 2.03 | 1.9966 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | A, ramp bench, trim code 4 | schematic, ramp_core extracted |
-| slope_ratio_mismatch | 1.97 to 2.03 | 1.9933 to 2.0000 | 1.9962 to 2.0016 | 1.9958 to 2.0032 | 1.9889 to 1.9970 | 1.9882 to 1.9942 | A, ramp bench, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
-| ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | A, ramp bench | schematic, ramp_core extracted |
-| ramp_inl_coarse | at most 0.5 LSB | 0.169 | 0.035 | 0.008 | 0.201 | 0.086 LSB | A, ramp bench | schematic, ramp_core extracted |
+| convert_typical | at most 3 LSB | 1.967 LSB | | | | | F, convert bench, k = 6 | schematic, ramp_core extracted |
+| convert_corners | at most 6 LSB | 1.967 | 3.259 | 2.884 | 0.873 | 2.714 LSB | F, convert bench, k = 6 | schematic, ramp_core extracted |
+| convert_mismatch (project row) | at most 3 LSB | 2.058 LSB (1.467 to 2.058 over 3 samples) | | | | | F, convert bench, 3 fixed-seed samples | schematic, ramp_core extracted |
+| column_drift (project row) | at most 0.5 LSB | 0.344 | 0.466 | 0.349 | 0.297 | 0.428 LSB | F, convert bench | schematic, ramp_core extracted |
+| column_power | at most 50 uW | 19.73 uW | | | | | F, convert bench, averaged over a row | schematic, ramp_core extracted |
+| wakeup | at most 2 us | 0.801 | 0.900 | 0.956 | 0.734 | 0.951 us | E, wakeup bench, first row after the pre-read | schematic, ramp_core extracted |
+| wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.900 | 0.956 | 0.734 | 0.951 us | E, wakeup bench | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | E, standby bench | schematic, ramp_core extracted |
+| slope_ratio | 1.97 to 2.03 | 1.9966 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | E, ramp bench, trim code 4 | schematic, ramp_core extracted |
+| slope_ratio_mismatch | 1.97 to 2.03 | 1.9933 to 2.0000 | 1.9962 to 2.0016 | 1.9958 to 2.0032 | 1.9889 to 1.9970 | 1.9882 to 1.9942 | E, ramp bench, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
+| ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | E, ramp bench | schematic, ramp_core extracted |
+| ramp_inl_coarse | at most 0.5 LSB | 0.169 | 0.035 | 0.008 | 0.201 | 0.086 LSB | E, ramp bench | schematic, ramp_core extracted |
 | core_inl | at most 0.5 LSB | 0.286 | 0.063 | 0.008 | 0.262 | 0.107 LSB | B, core bench (worse segment) | extracted |
-| ramp_psrr | at least 36 dB | 55.2 | 56.0 | 56.1 | 54.4 | 54.3 dB | A, psrr bench, worse of the fine and coarse holds | schematic, ramp_core extracted |
-| buffer_stability | at least 50 deg | 62.6 | 64.9 | 68.8 | 59.6 | 59.3 deg | A, stability bench, worst of the three loops (the reset driver's) | schematic, ramp_core extracted |
-| input_noise | at most 400 uV rms | | 210.2 uV rms | | | | A, noise bench, longest trip-to-trip time | schematic, estimate from .noise |
-| comparator_knee_spread (project row) | sigma at most 0.1666 LSB | 0.089 | 0.096 | 0.103 | 0.118 | 0.103 LSB | A, comparator bench, 100 fixed-seed samples a corner | schematic |
-| select_overdrive (project row) | at least 0.150 V | 0.876 | 0.778 | 0.602 | 0.993 | 1.169 V | A, pixel_dc bench | schematic |
-| load_floor (project row) | at most 2% | 0.76 | 1.32 | 0.51 | 0.47 | 1.20% | A, pixel_dc bench | schematic |
-| pixel_hold (project row) | at most 100 mV/ms | 0.1 | 15.5 | 0.1 | 0.1 | 23.1 mV/ms | A, pixel_hold bench | schematic |
-| knee_agreement | at most 1 LSB | 0.042 | 0.017 | 0.028 | 0.026 | 0.008 LSB | D, model bench | schematic, ramp_core extracted |
-| dnl_fine | at most 0.7 step | 0.27 | 0.33 | 0.33 | 0.12 | 0.24 step | D, model bench, k found at each corner | model |
-| dnl_coarse | at most 0.7 step | 0.28 | 0.27 | 0.275 | 0.325 | 0.275 step | D, model bench, k found at each corner | model |
-| knee_pin (project row) | held pin less k, 0 at tt | 0 (k = 5) | | | | | D, model bench; k = 6, 6, 4 and 5 at the other corners | model |
-| model_noise (project row) | at most 400 uV rms | | 199.1 uV rms | | | | D, model bench, longest trip-to-trip time | schematic, estimate from .noise |
-| logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | | | later work | |
+| ramp_psrr | at least 36 dB | 55.2 | 56.0 | 56.1 | 54.4 | 54.3 dB | E, psrr bench, worse of the fine and coarse holds | schematic, ramp_core extracted |
+| buffer_stability | at least 50 deg | 62.6 | 64.9 | 68.8 | 59.6 | 59.3 deg | E, stability bench, worst of the three loops (the reset driver's) | schematic, ramp_core extracted |
+| input_noise | at most 400 uV rms | | 199.0 uV rms | | | | E, noise bench, longest trip-to-trip time | schematic, estimate from .noise |
+| knee_agreement | at most 1 LSB | 0.042 | 0.017 | 0.028 | 0.026 | 0.008 LSB | F, model bench | model against schematic, ramp_core extracted |
+| dnl_fine | at most 0.7 step | 0.44 | 0.46 | 0.45 | 0.35 | 0.45 step | F, model bench, k found at each corner | model |
+| dnl_coarse | at most 0.7 step | 0.21 | 0.215 | 0.22 | 0.235 | 0.195 step | F, model bench, k found at each corner | model |
+| knee_pin (project row) | held pin less k, 0 at tt | 0 (k = 6) | | | | | F, model bench; k = 7, 7, 5 and 6 at the other corners | model |
+| model_noise (project row) | at most 400 uV rms | | 199.1 uV rms | | | | F, model bench, longest trip-to-trip time | model on .noise of the schematic |
+| comparator_knee_spread (project row) | sigma at most 0.1666 LSB | 0.089 | 0.096 | 0.104 | 0.119 | 0.103 LSB | E, comparator bench, 100 fixed-seed samples a corner | schematic |
+| select_overdrive (project row) | at least 0.150 V | 0.876 | 0.778 | 0.602 | 0.993 | 1.169 V | E, pixel_dc bench | schematic |
+| load_floor (project row) | at most 2% | 0.76 | 1.32 | 0.51 | 0.47 | 1.20% | E, pixel_dc bench | schematic |
+| pixel_hold (project row) | at most 100 mV/ms | 0.1 | 15.5 | 0.1 | 0.1 | 23.1 mV/ms | E, pixel_hold bench | schematic |
+| logic_bench | 0 mismatches | 0 of 1280 codes | | | | | E, logic bench | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | | | E, logic bench's reset test | RTL in Icarus |
+| flow_slack | at least 0 ns | 0.119 ns (hold, fast corner; setup 0.998 ns at the slow corner) | | | | | G, flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
+| flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | G, flow | routed column_logic |
 
-Run B also found no DRC error and an LVS match for ramp_core, and its fault top_plates_off_ramp fails LVS. Run A's fault coarse_unit_on_fine_enable (one coarse unit wired to a fine enable) fails slope_ratio. At the four crossings, run C met every row; its worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.066 us (ss, 1.62 V, -20 C, MIM low), a select overdrive of 0.602 V and a load error of 1.32%.
+Run E's faults are all caught: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet fails input_noise and, as comparator_pair_nfet_model, the model's noise row, and count_by_two_early fails logic_bench. Run B found no DRC error and an LVS match for ramp_core, and its fault top_plates_off_ramp fails LVS. At the four crossings, run C met every row; its worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.066 us (ss, 1.62 V, -20 C, MIM low), a select overdrive of 0.602 V and a load error of 1.32%.
 
-The knee error that the pin corrects moves with the corner. With k = 7, run A's convert bench printed 6.738 LSB at tt, 7.418 at ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot, so the coarse codes at ss_cold sit 1.73 LSB high. The model's code-density search finds k = 5 at tt, 6 at ss_hot, 6 at ss_cold, 4 at ff_cold and 5 at ff_hot (run D), and the pin is now held at 5, the k at tt.
+The knee error that the pin corrects moves with the corner: the model bench gives 6.90 LSB at tt, 8.10 at ss_hot, 8.32 at ss_cold, 6.10 at ff_cold and 6.69 at ff_hot (run F), and its own whole-circuit row agrees within 0.042 LSB at every corner. A column at 3 sigma of the comparator's spread reaches a knee DNL of 0.71 to 0.76 of the fine step with the pin set for its corner, so it does not keep within 0.7; the datasheet gives each corner.
 
 Outside CI, `make ramp-mismatch` runs 100 fixed-seed samples of the ramp bench at tt and writes the slope ratio's mean and 3 sigma to `doc/slope_ratio_mismatch.md`.
 
 ## Tools
 
-You need the SKY130A PDK under `PDK_ROOT`, ngspice 45, xschem, Magic with the kit's sky130A technology (for the ramp_core layout), KLayout's Python module under `PYTHON_EXE` (for the layout picture), Icarus Verilog (for the logic that runs in ngspice through d_cosim), Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff` to judge every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
+You need the SKY130A PDK under `PDK_ROOT`, ngspice 45, xschem, Magic with the kit's sky130A technology (for the ramp_core layout), KLayout's Python module under `PYTHON_EXE` (for the layout picture), Icarus Verilog (for the logic that runs in ngspice through d_cosim), Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet's curves), the kit's OpenROAD flow under `FLOW_HOME` (for the column logic's flow), and the sign-off command `signoff`. The project needs `signoff` to judge every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in `signoff/pending`.
 
 ## Commands
 
@@ -116,4 +120,4 @@ The bright-light deck, `benches/bright_light.sp`, is not a sign-off bench either
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`, the model, its knee search and its bench in `doc/model.md`, and the logic, its benches and its flow in `doc/logic.md`.
+The datasheet, a user guide with the pins, the row timing, every result at every corner and the main curves, is `doc/datasheet.md`; `python3 scripts/datasheet_plots.py build/signoff/aarampcolumn/spec doc` draws its curves from the last `signoff run` into `doc/`. The design review table is in `doc/design_review.rst`, the design failures met while building in `doc/design-notes.md`, the crossing run of supply and passives in `doc/crossing.md`, the ramp_core layout, its matching pattern and its extracted figures in `doc/ramp_core.md`, the slope ratio over 100 mismatch samples in `doc/slope_ratio_mismatch.md`, the model, its knee search and its bench in `doc/model.md`, and the logic, its benches and its flow in `doc/logic.md`.

@@ -1,3 +1,182 @@
+# aarampcolumn datasheet
+
+aarampcolumn is a 10-bit single-slope column ADC for SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C) with a two-segment piecewise-linear ramp. One ramp generator, buffer and bias cell serve 64 columns. Each column reads a 3T pixel by delta-reset sampling (DRS) and converts twice in every row, once for its comparator's offset and once for the pixel's step, and subtracts the two codes (digital CDS). The ramp falls at the fine slope, one LSB of 500 uV a clock at tt, for 512 clocks and at twice that slope for 256 more, so a row needs 128 + 768 = 896 conversion clocks at 100 MHz, against 1152 for a linear ramp. The ramp generator follows the I/C piecewise-linear ramp of "ADC Techniques for Optimized Conversion Time in CMOS Image Sensors" (Section IV); the changes from that design are listed below.
+
+You drive the block with a 100 MHz clock, an enable and a 1 uA reference current. After enable rises it wakes in 150 clocks, pre-reads every pixel row once and raises ready; from then on it converts one pixel row every 1060 clocks (10.6 us) and reads the 64 codes out one a clock.
+
+```
+ IREF  EN                        trim[2:0]   unit enables[15:0]
+   |   |                            |               |
+ +-v---v-+  bias lines  +-----------v---------------v------------+
+ | bias  |------------->| ramp_core: 16 steered unit sinks, trim  |
+ +-------+   Voff       |   segments, 10 pF cap_mim_m3_1          |
+                        | ramp_ctrl: 0.80 VDD reset level, reset  |
+                        |   driver, SWRESET, SWOFFSET             |
+                        +--------------------+--------------------+
+                                             | ramp
+                                      +------v------+
+                                      | ramp_buffer |  unity gain
+                                      +------+------+
+                                             | vramp to 64 comparators
+ pixel --col--+--> column_load               |
+  (3T)         +--Cp--> sum <--Cr------------+
+                    comparator --> compare --> column_logic (row_sequencer, 64 column_counter)
+```
+
+## Pins
+
+The analog pins are those of the `aarampcolumn` subcircuit in `spice/aarampcolumn.spice` and of `ramp_gen` and `column` below it; the digital pins are those of `column_logic` in `rtl/column_logic.sv`, which holds the row sequencer and the 64 column counters.
+
+| pin | direction | function |
+| --- | --- | --- |
+| vdd_shared, vdd_column0..3, vdd_logic, vss | supply | 1.8 V supplies of the shared blocks, of each column and of the logic and kit cells; ground (the SPICE top holds four of the 64 columns, as the benches use it) |
+| iref | in | 1 uA reference current into the bias cell |
+| pd0..3 | analog | the photodiode node of each column's bench pixel; in a sensor the pixel array takes its place |
+| clock | in | 100 MHz |
+| reset_n | in | asynchronous reset, low active |
+| enable | in | wake the block; low puts every current path except the held ramp master in standby |
+| ready | out | high from wake-up clock 150; the first row starts there |
+| preread_select, preread_reset | out | the wake-up pre-read: the sensor's row driver applies them to every pixel row at once (select from wake-up clock 16 until ready, reset for clocks 16 to 45) |
+| select, pixel_reset_b | out | the addressed pixel row's select and reset (low active) |
+| trim_select[2:0] | in | ramp trim code; 4 is the middle code |
+| knee[4:0] | in | the knee pin k, signed, -16 to 15 |
+| compare0..3 (SPICE top), compare[63:0] (column_logic) | out, in | each column's comparator output, through one kit buffer, into its column counter |
+| readout_code[9:0], readout_valid, readout_first | out | one column's code a clock, column 0 first, starting three clocks after the row is done |
+
+### Knee pin
+
+Each column counts by one up to count 512 + k and by two from there, so that the trips delayed by the buffer's lag and by the comparator's slower response to the fine slope land on the coarse law. Hold k at the value for your operating corner. The table gives the k that the model's code-density search finds at each corner: the whole number that makes the codes about the knee closest to one step wide. The benches hold k = 6, the value at tt.
+
+| corner | VDD, temperature | k from the model | knee error E, model | knee error, whole circuit | worst DNL about the knee with that k (fine, coarse) | worst DNL with k held at 6 |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.80 V, 27 C | 6 | 6.896 LSB | 6.854 LSB | 0.44, 0.21 | 0.44 |
+| ss_hot | 1.62 V, 85 C | 7 | 8.100 LSB | 8.082 LSB | 0.46, 0.215 | 0.33 |
+| ss_cold | 1.62 V, -20 C | 7 | 8.324 LSB | 8.295 LSB | 0.45, 0.22 | 0.33 |
+| ff_cold | 1.98 V, -20 C | 5 | 6.097 LSB | 6.071 LSB | 0.35, 0.235 | 0.53 |
+| ff_hot | 1.98 V, 85 C | 6 | 6.694 LSB | 6.702 LSB | 0.45, 0.195 | 0.45 |
+
+The model's search takes, among the pins that keep the codes about the knee within half a step of one step wide, the one nearest the knee error E, so that the coarse codes sit as near the two-slope law as that bound allows; a pin below E starts the count by two early and leaves the coarse codes E - k high. The figures come from run F (model bench, schematic with ramp_core extracted); the whole-circuit knee error is the model bench's own one-row run, and the last column takes the DNL that the search printed for k = 6 at each corner.
+
+Temperature and supply move k by up to two: it rises when slow and falls when fast. With k held at 6, the coarse codes sit about 1.4 LSB higher at ss_cold than at tt, which the convert bench's code error at ss_cold includes.
+
+### Trim pins
+
+trim_select steers three binary segments of the ramp's shared master (0.08, 0.16 and 0.32 of a unit) onto the coarse units or to dump, while a fixed copy of the middle code's segments runs with the fine units. At the middle code 4 both groups carry the same current and the slope ratio is two by construction; the range is -1.9% to +1.4% of the ratio in steps of 0.48%. The slope-ratio rows below hold the pins at code 4.
+
+| trim_select | slope ratio at tt | at ss_hot | at ss_cold | at ff_cold | at ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| 0 | 1.9644 | 1.9675 | 1.9683 | 1.9589 | 1.9568 |
+| 4 (middle) | 1.9966 | 1.9990 | 1.9993 | 1.9922 | 1.9904 |
+| 7 | 2.0180 | 2.0182 | 2.0190 | 2.0164 | 2.0140 |
+
+From run E, ramp bench (schematic with ramp_core extracted); the coarse over fine slope at the buffer output.
+
+### Enable, ready and the pre-read
+
+| wake-up clocks | action |
+| --- | --- |
+| 0 to 59 | fast_start high: the heavy bias lines start from boosted diodes; every comparator in auto-zero |
+| 16 to 45 | preread_select and preread_reset high: every pixel row selected and reset together |
+| 46 to 149 | preread_select high: every row selected, the column lines settle on the reset level |
+| 150 | ready high, preread_select low; the first row's select phase starts |
+
+A pixel last reset while deselected (in standby every row is held in reset) is lifted above VDD on its first select through the drain-side select and leaks back for microseconds. The pre-read makes every pixel's last reset one taken while selected. Without it the wakeup bench's first row read its column 238 mV off the second row's; with it, 0.3 to 2.8 mV (run named in Results).
+
+## Row timing
+
+| row clocks | phase | action |
+| --- | --- | --- |
+| 0 to 47 | select | the row selected; the column settles to the integrated level; SWRESET holds the ramp at its reset level |
+| 48 to 79 | auto-zero | every comparator zeroes on its column |
+| 80 to 83 | release | auto-zero opens, then SWRESET at clock 82 |
+| 84 to 99 | offset lead | SWOFFSET lifts the ramp by about 16 mV (32 LSB) while the units run into dump, so every comparator is high before the first count |
+| 100 to 227 | offset conversion | 8 units; count 0 to 127 |
+| 228 to 275 | ramp and pixel reset | units off, SWOFFSET down, SWRESET closed; the pixel reset for clocks 236 to 251; the column rises by the pixel's step |
+| 276 to 291 | signal lead | SWRESET opens, SWOFFSET lifts the ramp from clock 277 |
+| 292 to 1059 | signal conversion | 8 units for 512 clocks, 16 units for 256; count 0 to 767 |
+
+The code is the signal value less the offset code plus a pedestal of 16, clamped to 0 to 1023. A comparator that never trips gives 1023, and one still low at the first count gives 0. The offset step spends the first 32 codes of the signal conversion, so the usable column step is about 490 mV at tt and scales with the ramp's swing at the other corners.
+
+## Results
+
+Each figure names its run and its view. Schematic means the leaf cells' xschem netlists; wherever a bench holds ramp_core, it is simulated from its extracted layout (capacitance only), and `extracted` marks a row on that layout alone. Noise figures are estimates from .noise. Where a bench prints more than one value at a corner, the table gives the worst.
+
+The runs:
+
+- E: `signoff run` of `signoff/aarampcolumn.toml` without its flow bench (a copy in build/, so that the flow could run on its own), on commit 27610e6, 8 cores shared with the flow. Every row below except those marked F, G, H and B.
+- F: `signoff sim` of the convert bench (five corners and the three samples at tt) and of the model bench (five corners) on commit 3386f89, after the knee pin moved from 5 to 6, from the same copy of the configuration; the convert and model rows.
+- G: `python3 flow/flow.py`, the flow bench's command, on commit 04844c8 (50.6 minutes on two OpenROAD threads); the flow rows.
+- B: `signoff run signoff/ramp_core.toml`, the drawn core alone, extracted, CI's run on commit ba8821a (the core has not changed since).
+- H: `signoff sim signoff/aarampcolumn.toml pixel_dc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 1` on commit 4be2f7d; the pixel transfer.
+
+CI's clean-clone run (`bash .ci/run`) runs all of these again; the closing figures of that run are in the README.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run | view |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| convert_typical | at most 3 LSB | 1.967 LSB | | | | | F, convert bench, k = 6 | schematic, ramp_core extracted |
+| convert_corners | at most 6 LSB | 1.967 | 3.259 | 2.884 | 0.873 | 2.714 LSB | F, convert bench, k = 6 | schematic, ramp_core extracted |
+| convert_mismatch (project row) | at most 3 LSB | 2.058 LSB (1.467 to 2.058 over 3 samples) | | | | | F, convert bench, 3 fixed-seed samples | schematic, ramp_core extracted |
+| column_drift (project row) | at most 0.5 LSB | 0.344 | 0.466 | 0.349 | 0.297 | 0.428 LSB | F, convert bench | schematic, ramp_core extracted |
+| column_power | at most 50 uW | 19.73 uW | | | | | F, convert bench, averaged over a row | schematic, ramp_core extracted |
+| wakeup | at most 2 us | 0.801 | 0.900 | 0.956 | 0.734 | 0.951 us | E, wakeup bench, first row after the pre-read | schematic, ramp_core extracted |
+| wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.900 | 0.956 | 0.734 | 0.951 us | E, wakeup bench | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | E, standby bench | schematic, ramp_core extracted |
+| slope_ratio | 1.97 to 2.03 | 1.9966 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | E, ramp bench, trim code 4 | schematic, ramp_core extracted |
+| slope_ratio_mismatch | 1.97 to 2.03 | 1.9933 to 2.0000 | 1.9962 to 2.0016 | 1.9958 to 2.0032 | 1.9889 to 1.9970 | 1.9882 to 1.9942 | E, ramp bench, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
+| ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | E, ramp bench | schematic, ramp_core extracted |
+| ramp_inl_coarse | at most 0.5 LSB | 0.169 | 0.035 | 0.008 | 0.201 | 0.086 LSB | E, ramp bench | schematic, ramp_core extracted |
+| core_inl | at most 0.5 LSB | 0.286 | 0.063 | 0.008 | 0.262 | 0.107 LSB | B, core bench (worse segment) | extracted |
+| ramp_psrr | at least 36 dB | 55.2 | 56.0 | 56.1 | 54.4 | 54.3 dB | E, psrr bench, worse of the fine and coarse holds | schematic, ramp_core extracted |
+| buffer_stability | at least 50 deg | 62.6 | 64.9 | 68.8 | 59.6 | 59.3 deg | E, stability bench, worst of the three loops (the reset driver's) | schematic, ramp_core extracted |
+| input_noise | at most 400 uV rms | | 199.0 uV rms | | | | E, noise bench, longest trip-to-trip time | schematic, estimate from .noise |
+| knee_agreement | at most 1 LSB | 0.042 | 0.017 | 0.028 | 0.026 | 0.008 LSB | F, model bench | model against schematic, ramp_core extracted |
+| dnl_fine | at most 0.7 step | 0.44 | 0.46 | 0.45 | 0.35 | 0.45 step | F, model bench, k found at each corner | model |
+| dnl_coarse | at most 0.7 step | 0.21 | 0.215 | 0.22 | 0.235 | 0.195 step | F, model bench, k found at each corner | model |
+| knee_pin (project row) | held pin less k, 0 at tt | 0 (k = 6) | | | | | F, model bench; k = 7, 7, 5 and 6 at the other corners | model |
+| model_noise (project row) | at most 400 uV rms | | 199.1 uV rms | | | | F, model bench, longest trip-to-trip time | model on .noise of the schematic |
+| comparator_knee_spread (project row) | sigma at most 0.1666 LSB | 0.089 | 0.096 | 0.104 | 0.119 | 0.103 LSB | E, comparator bench, 100 fixed-seed samples a corner | schematic |
+| select_overdrive (project row) | at least 0.150 V | 0.876 | 0.778 | 0.602 | 0.993 | 1.169 V | E, pixel_dc bench | schematic |
+| load_floor (project row) | at most 2% | 0.76 | 1.32 | 0.51 | 0.47 | 1.20% | E, pixel_dc bench | schematic |
+| pixel_hold (project row) | at most 100 mV/ms | 0.1 | 15.5 | 0.1 | 0.1 | 23.1 mV/ms | E, pixel_hold bench | schematic |
+| logic_bench | 0 mismatches | 0 of 1280 codes | | | | | E, logic bench | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | | | E, logic bench's reset test | RTL in Icarus |
+| flow_slack | at least 0 ns | 0.119 ns (hold, fast corner; setup 0.998 ns at the slow corner) | | | | | G, flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
+| flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | G, flow | routed column_logic |
+
+
+Run E also found the faults caught: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet (the comparator's input pair drawn from the kit's nfet_01v8 symbol at its default size) fails input_noise and, as comparator_pair_nfet_model, the model's own noise row, and count_by_two_early fails logic_bench. Run B found no DRC error and an LVS match for ramp_core, and its fault top_plates_off_ramp fails LVS.
+
+## Knee DNL of one column
+
+The DNL rows judge the model, which has no mismatch. A single column's comparator moves its own knee error by its delay spread, whose 3 sigma the comparator bench gives (row comparator_knee_spread, run E); added to the model's worst DNL about the knee it bounds the worst column at each corner, with the pin set for that corner.
+
+| corner | model's worst fine DNL (run F) | comparator 3 sigma (run E) | worst column, fine | model's worst coarse DNL | worst column, coarse (3 sigma over the two-LSB step) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.44 | 0.266 | 0.71 | 0.21 | 0.34 |
+| ss_hot | 0.46 | 0.287 | 0.75 | 0.215 | 0.36 |
+| ss_cold | 0.45 | 0.311 | 0.76 | 0.22 | 0.38 |
+| ff_cold | 0.35 | 0.356 | 0.71 | 0.235 | 0.41 |
+| ff_hot | 0.45 | 0.309 | 0.76 | 0.195 | 0.35 |
+
+A column at 3 sigma does not keep within 0.7 of the fine step at any corner: it reaches 0.71 to 0.76. The coarse codes keep within 0.41 of their step. The pin of least DNL (k = 5 at tt, 0.28) would keep the worst column within 0.55 at tt, but it leaves the coarse codes 1.9 LSB above the law, and one of the convert bench's mismatch samples then read 3.111 LSB at a knee level, over that row's 3 LSB; the pin nearest the knee error within half a step trades the one against the other.
+
+## Curves
+
+`scripts/datasheet_plots.py` draws these from a signoff run's folders (`python3 scripts/datasheet_plots.py build/signoff/aarampcolumn/spec doc/`); the ones here come from the run named under each.
+
+| curve | picture | run |
+| --- | --- | --- |
+| codes against column step across the knee, model and whole circuit | ![knee codes](knee_codes.png) | model bench, five corners |
+| DNL about the knee, each corner with its own k | ![DNL](dnl.png) | model bench, five corners |
+| noise sources at ss_hot, referred to the column | ![noise](noise.png) | model bench, ss_hot |
+| wake-up of the held ramp level | ![wake-up](wakeup.png) | wakeup bench, five corners |
+| slope ratio over mismatch | ![slope ratio](slope_ratio_mismatch.png) | ramp bench, 12 samples a corner |
+| pixel transfer | ![pixel transfer](pixel_transfer.png) | pixel_dc bench, five corners |
+| ramp_core layout | ![ramp_core](ramp_core_layout.png) | `make picture` from `make layout` |
+| routed column logic | ![column_logic](column_logic_layout.png) | `make flow-picture` after `make flow` (run G) |
+
+The noise plot's shot noise rows are those of a photodiode step of 0.05 to 0.50 V on the bench's 14 fF photodiode; the pixel reset and shot noise are outside the 400 uV row.
+
 ## Changes from the reference design
 
 The ramp generator of aarampcolumn follows the I/C piecewise-linear ramp of "ADC Techniques for Optimized Conversion Time in CMOS Image Sensors" (Section IV). That design reads a 13 Mpixel sensor with a 1.1 um pixel in a 65 nm 1P5M CMOS image-sensor process. aarampcolumn keeps its principle: a thermometric array of unit current sinks discharges an integration capacitor, the slope doubles at the knee so that the ratio of the two segments is a power of two, SWOFFSET and SWRESET place an offset before the ramp and reset the capacitor, a buffer keeps comparators that switch together from distorting the ramp, and each column converts twice for digital CDS. The table gives each change and its reason. Where the paper says nothing about a point, the table says so.
@@ -13,7 +192,7 @@ The ramp generator of aarampcolumn follows the I/C piecewise-linear ramp of "ADC
 | unit array and gain | An 11-bit thermometric array. 8 bits set the analog gain from 0.25 to 16, and the slope spans 30 mV/us to 0.5 V/us in 1 mV/us steps. | 16 thermometric units: 8 run in the fine segment (50 mV/us, one LSB of 500 uV a clock at 100 MHz) and all 16 in the coarse segment. The gain is fixed. | The specification asks for one 512 mV range. Programmable analog gain, with a four-segment ramp, is later work. |
 | unit current and master | Not described. The paper gives no unit current and does not say how the units are biased. | 60.1 nA a unit, each unit four nfet_01v8 W=6 L=12.5 in series under a cascode, steered between the ramp and a dump node. All units and trim segments share one master gate line. | Long units keep the unit mismatch near 0.55%. A master for each group would put the difference of the two masters into the slope ratio at half its size. Steering, rather than switching, keeps each cascode node up, so the knee is a clean current step. |
 | trim | 3 bits trim the lot-to-lot mismatch of the fringe capacitances and the integration current. | 3 bits steer binary segments of the shared master (0.08, 0.16 and 0.32 of a unit, drawn at the unit's length) onto the coarse group or to dump, and a fixed copy of 0.32 of a unit runs with the fine group. This trims the slope ratio from -1.9% to +1.4% in steps of 0.48%, with a ratio of exactly two at the middle code. The absolute slope is not trimmed. | The ratio sets the DNL at the knee, while the absolute slope sets only the gain, which moves with the MIM and is given as a figure. The fixed copy makes both groups equal at the middle code, so the segments' width errors cancel there. |
-| knee correction | The comparator delay changes with the slope, D-CDS linearises the first segment only, and a digital calibration algorithm beside the array corrects the knee, with +/-0.5 LSB of DNL after calibration (Section IV). | Each column counter counts by one, then by two from count 512 + k. The whole-number knee pin k (held at 7) corrects the knee error in the count itself. | A pin in the counter needs no post-processing of the data. The knee error moves with the corner by about 2 LSB (6.7 LSB at tt, 8.7 LSB at ss_cold), so the pin is given for each corner once the model finds it. |
+| knee correction | The comparator delay changes with the slope, D-CDS linearises the first segment only, and a digital calibration algorithm beside the array corrects the knee, with +/-0.5 LSB of DNL after calibration (Section IV). | Each column counter counts by one, then by two from count 512 + k. The whole-number knee pin k (held at 6, the model's k at tt) corrects the knee error in the count itself. | A pin in the counter needs no post-processing of the data. The knee error moves with the corner by about 2 LSB (6.7 LSB at tt, 8.7 LSB at ss_cold), so the pin is given for each corner once the model finds it. |
 | reset level | A regulator makes the reset voltage with 63 dB of PSRR above 100 kHz, to keep line noise under 15 uV rms. | 0.80 VDD from a res_high_po divider, filtered below 1 kHz, driven onto the capacitor by a reset driver. The ramp's supply rejection is 54.3 to 56.1 dB at 100 kHz against a limit of 36 dB (CI's run on commit ba8821a, psrr bench, schematic with ramp_core extracted). | A ratio of VDD keeps the ramp within the buffer's range at every supply and does not follow the resistor corner. The specification's line-noise limit is 36 dB. |
 | offset step | SWOFFSET generates an offset before the ramp starts. The paper does not say what drives it. | SWOFFSET moves a plate between VSS and Voff, a quiet level from the bias cell, and lifts the ramp by about 32 LSB. It acts in a 16-clock lead before each conversion, while the units still run into dump. | A plate driven from VDD would couple the supply onto the held ramp. An auto-zeroed comparator rests at its trip point, so the lead drives every comparator high before the first count. |
 | counter | Ripple counter in each column | Synchronous SystemVerilog counter with a synchroniser, offset subtraction, a pedestal of 16 codes and a clamp to 0 to 1023 | The pedestal keeps dark-level noise from being clipped at code 0. |

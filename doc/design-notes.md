@@ -129,8 +129,9 @@ The wakeup bench (`signoff sim signoff/aarampcolumn.toml wakeup --corner CORNER`
 | With the synchroniser's latency taken as 1.5 clocks (one flop and half a clock of mean wait), the knee error of a ramp with no lag read 1.5 LSB while the code-density search found k = 2 | A coarse code spans two codes, so its mean lies half a code further from its transition than a fine code's; the search aligns transitions, not means | The latency is 2 clocks in E and in the circuit's continuous counts: a trip just after edge m reads m + 2, as the counter latches it |
 | The circuit knee error read 22.3 LSB at ss_cold against 8.3 in the model, and 0.3 to 0.6 LSB off at the other corners | It used the signal trips alone, and each column had its own offset: up to 8 mV at ss_cold between the darkest and the brightest column, because the light, lit as in the convert bench, ended 150 ns before auto-zero opened, and a bright column's comparator (its second stage most) did not settle in time | The circuit knee error subtracts each column's offset-conversion count, as digital CDS does, and the row's light ends 1.1 us before auto-zero opens: 8.295 LSB at ss_cold, 0.028 LSB from the model, with every column within 0.06 LSB of its side's mean |
 | The CDS-weighted noise integral moved with the time between trips by more than its flicker can: the noise bench's post script gives 210.2 uV at 9.4 us and the same spectra give 194.4 uV at 9.6 us at ss_hot | The weight \|2 sin(pi f dt)\|^2 ripples with a period of 1/dt, and the .noise sweep of 20 points a decade samples it at random above about 100 kHz, where the comparator's white noise still counts | The model carries the density onto a grid of 64 points a ripple above 1/(4 dt): 199.0 uV at either time. The noise bench's post script now integrates through the same function: on CI's ss_hot spectra of commit 38355e0 it gives 199.0 uV at 9.4 us, against 210.2 uV with the sampled weight |
+| With the pin at 5, the least-DNL k at tt, the convert bench's second mismatch sample read 3.111 LSB at a knee level (row convert_mismatch, at most 3), and ss_hot read 4.259 LSB (run E, `signoff run` of the configuration without its flow bench, commit 27610e6) | The least-DNL pin starts the count by two about 1.9 LSB before the knee error E, so every coarse code and most of the knee band sit that far above the two-slope law, on top of the sample's own column drift (1.1 LSB at that level) | The search keeps the pin nearest E among those whose worst DNL about the knee stays within half a step, the most that rounding a sharp knee to a whole pin leaves: k = 6 at tt (DNL 0.44 against 0.28), 7 at ss_hot and ss_cold, 5 at ff_cold and 6 at ff_hot. With k = 6 the convert bench reads 1.967 LSB at tt, 1.467 to 2.058 over its three samples and 3.259 LSB at ss_hot (commit 3386f89); a column at 3 sigma of the comparator's spread then reaches a knee DNL of 0.71 to 0.76, which the datasheet states |
 
-The code-density search finds k = 5 at tt, where the coarse codes' offset from the two-slope law is 6.9 LSB in the model and 6.738 LSB in the convert bench. The comparator's delay changes gradually through the knee, over its lag of about 3.4 clocks, so the codes just past the knee are between one and two steps wide; a k near their offset declares them coarse codes one step short, and a k two lower declares them fine codes a little wide. With k = 5 the worst DNL about the knee is 0.28 of the step at tt, against 0.58 with k = 7, and the coarse codes read about 1.7 LSB above the law (the convert bench at tt: convert_typical 1.917 LSB, its coarse mid-scale level +1.74 LSB).
+The comparator's delay changes gradually through the knee, over its lag of about 3.4 clocks, so the codes just past the knee are between one and two steps wide; a k near the coarse codes' offset from the two-slope law (6.9 LSB at tt in the model) counts the transition's codes by one and widens them, and a lower k counts them by two a little narrow but leaves the coarse codes E - k high. At tt the worst DNL about the knee is 0.28 with k = 5, 0.44 with k = 6 and 0.58 with k = 7, so the search's half-step bound gives k = 6.
 
 ## Column logic and its flow
 
@@ -139,3 +140,4 @@ The code-density search finds k = 5 at tt, where the coarse codes' offset from t
 | The pre-read lived in the convert bench's logic wrapper, one row after the other (X5) | The product's row logic had no pre-read, and a pre-read row by row grows with the array. | row_sequencer drives preread_select (wake-up clock 16 until ready) and preread_reset (clocks 16 to 45), which the row driver applies to every row at once; the wrapper drives both bench rows from them. With it, `signoff sim signoff/aarampcolumn.toml convert --corner tt --samples 0` on commit d0051f5 gives a code error of 2.110 LSB (2.184 before) and a knee error of 5.604 LSB against the law at k = 0 (6.738 before). That knee error rests on the first row's one coarse level (code error -1.40 LSB at k = 7), whose pixel now stays selected from the pre-read into the first row, so `make knee` would now round to k = 6 where the deck holds 7. |
 | The convert bench stopped at its schedule check ("the rows are not selected at 1.555 and 12.155 us") | The check took the first row's start from the second rise of row 0's select, but row 0 now stays selected from the pre-read into the first row. | The deck takes the first row's start where row 1 is deselected, and the third row's from the second rise of row 0's select. |
 | The routed column logic missed 100 MHz at the slow corner by 0.69 ns after global routing (489 endpoints) | The flow mapped each column's offset subtraction onto the kit's ripple full adders (fa_1, about 1.1 ns a bit at ss, 1.60 V, 100 C). | The flow leaves the adders to ABC (ADDER_MAP_FILE empty): +0.73 ns after global routing. |
+| CI's clean-clone run on commit 8fa3957 failed at the flow bench alone ("No rule to make target ... 2_1_floorplan.sdc"); every other row and all four faults passed | `make test` runs the three configurations with `make -j3`, and the flow's `make` inherited that job server through MAKEFLAGS, so the stock flow ran its floorplan in parallel with synthesis | flow/flow.py drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls the stock flow; not yet rerun in CI |

@@ -50,14 +50,14 @@ The auto-zero kTC on the summing node is common to both conversions of a row, so
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/aarampcolumn.toml model --corner CORNER --samples 0` on commit bd34af8, one corner a run, on the schematic netlists with ramp_core extracted. The knee pin held in `benches/convert.sp` was 5 in each run.
+Every figure below comes from `signoff sim` of the model bench at the five corners on commit 3386f89 (run F of the README), on the schematic netlists with ramp_core extracted. The knee pin held in `benches/convert.sp` was 6 in each run; the model's parameters, knee errors and noise are the same as on commit bd34af8, where the search still took the pin of least DNL (k = 5, 6, 6, 4 and 5).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | knee_agreement_lsb | at most 1 LSB | 0.042 | 0.017 | 0.028 | 0.026 | 0.008 |
-| dnl_fine | at most 0.7 step | 0.27 | 0.33 | 0.33 | 0.12 | 0.24 |
-| dnl_coarse | at most 0.7 step | 0.28 | 0.27 | 0.275 | 0.325 | 0.275 |
-| knee_pin (k found) | | 5 | 6 | 6 | 4 | 5 |
+| dnl_fine | at most 0.7 step | 0.44 | 0.46 | 0.45 | 0.35 | 0.45 |
+| dnl_coarse | at most 0.7 step | 0.21 | 0.215 | 0.22 | 0.235 | 0.195 |
+| knee_pin (k found) | | 6 | 7 | 7 | 5 | 6 |
 | knee_pin_difference | 0 at tt (project row knee_pin) | 0 | -1 | -1 | 1 | 0 |
 | noise_uv | at most 400 uV rms at ss_hot (project row model_noise) | 203.8 | 199.1 | 151.5 | 205.1 | 270.6 |
 | knee_error_model_lsb | | 6.896 | 8.100 | 8.324 | 6.097 | 6.694 |
@@ -72,7 +72,7 @@ Every figure below comes from `signoff sim signoff/aarampcolumn.toml model --cor
 | noise_ramp_ktc_uv | | 28.8 | 31.4 | 26.4 | 26.4 | 31.4 |
 | noise_pixel_reset_uv | | 473.3 | 517.0 | 434.7 | 434.7 | 517.0 |
 
-The DNL rows use the k found at each corner, which is the pin that you set for a part held at that corner. A part run with the pin held at 5 sees the DNL of k = 5 about the knee: 0.335 of the step at ss_hot and ss_cold (0.330 with k = 6) and 0.350 at ff_cold (0.325 with k = 4), all within the 0.7 rows. The comparator's delay spread between columns (the comparator bench's knee_lsb, 3 sigma within 0.35 LSB) adds to these figures for a single column.
+The DNL rows use the k found at each corner, which is the pin that you set for a part held at that corner. A part run with the pin held at 6 sees the DNL of k = 6 about the knee: 0.33 of the step at ss_hot and ss_cold, 0.53 at ff_cold and 0.45 at ff_hot, all within the 0.7 rows. The comparator's delay spread between columns (the comparator bench's knee_lsb, 3 sigma within 0.36 LSB) adds to these figures for a single column; the datasheet gives that sum at each corner.
 
 The bench takes about 3.4 minutes a corner on one core: 1.0 minute for the block run, 2.1 for the row, 0.4 for the noise runs and a few seconds for the search (tt alone on commit 8cc7c30, which printed the same figures at tt). Three corners at a time on the shared machine took about 4.7 minutes each.
 
