@@ -109,7 +109,7 @@ The runs:
 - B: `signoff run signoff/ramp_core.toml`, the drawn core alone, extracted, CI's run on commit ba8821a (the core has not changed since).
 - H: `signoff sim signoff/aarampcolumn.toml pixel_dc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 1` on commit 4be2f7d; the pixel transfer.
 
-CI's clean-clone run (`bash .ci/run`) runs all of these again; the closing figures of that run are in the README.
+CI's clean-clone run on commit 8fa3957 (`bash .ci/run`) ran all of these again and printed the same figures for every row but the flow's; its flow bench stopped before floorplan, because the stock flow inherited the calling make's job server. flow/flow.py now drops it, and that fix has not yet run in CI.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run | view |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -162,7 +162,7 @@ A column at 3 sigma does not keep within 0.7 of the fine step at any corner: it 
 
 ## Curves
 
-`scripts/datasheet_plots.py` draws these from a signoff run's folders (`python3 scripts/datasheet_plots.py build/signoff/aarampcolumn/spec doc/`); the ones here come from the run named under each.
+`scripts/datasheet_plots.py` draws these from a signoff run's folders (`python3 scripts/datasheet_plots.py build/signoff/aarampcolumn/spec doc/`); the ones here come from CI's clean-clone run on commit 8fa3957 (`bash .ci/run`), whose figures of every row but the flow's are the same as runs E and F; that run failed at the flow bench alone (see Results).
 
 | curve | picture | run |
 | --- | --- | --- |
