@@ -251,9 +251,10 @@ corners, on the schematic netlists with ramp_core extracted, unless it names ano
      - serious
      - None in the circuit: the model finds k at each corner and the datasheet gives the pin at each.
      - the convert bench prints the knee error before the pin: with k = 7 it reads 6.738 LSB at tt, 7.418 at
-       ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot; the model bench finds k = 5, 6, 6, 4 and 5
-       at tt, ss_hot, ss_cold, ff_cold and ff_hot, with knee_agreement within 0.042 LSB, dnl_fine within 0.33 and
-       dnl_coarse within 0.325 of the step at every corner
+       ss_hot, 8.731 at ss_cold, 6.828 at ff_cold and 6.700 at ff_hot; the model bench finds k = 6, 7, 7, 5 and 6
+       at tt, ss_hot, ss_cold, ff_cold and ff_hot, with knee_agreement within 0.042 LSB, dnl_fine within 0.46 and
+       dnl_coarse within 0.235 of the step at every corner (CI's run on commit 8fa3957); the datasheet gives the
+       pin at each corner
    * - W5
      - The reset pfet_01v8 at L=0.15 leaked about 0.7 nA at ff and 85 C, and bright columns rose 37 mV between
        auto-zero and the signal conversion.
@@ -286,15 +287,19 @@ Review of the plan after the whole circuit
      - serious
      - Three convert mismatch samples at tt (convert_mismatch row); the model's whole-circuit run will convert one
        row about the knee only.
-     - .ci/run prints its time: 2208 s (36.8 minutes) on 8 cores for the clean-clone run on commit ba8821a, within
-       the 40 minutes allowed but over the 30 aimed at; the slowest benches are the convert bench (eight runs of
-       about 12.5 minutes, the three samples last) and the comparator bench (500 samples)
+     - .ci/run prints its time: 2208 s (36.8 minutes) on 8 cores for the clean-clone run on commit ba8821a. The
+       model bench converts one row (about 3.4 minutes a corner). CI's run on commit 8fa3957 spent 1968 s on the
+       whole sign-off's rows and 200 s on its faults, but failed at the flow bench (see doc/design-notes.md,
+       section Column logic and its flow), so its whole time with the flow is not yet measured; the flow alone
+       takes 50 to 58 minutes on two threads
    * - X2
      - A comparator at 3 sigma within 0.5 LSB, added to the whole-number pin's rounding, can take a column's knee
        DNL to about 1.0 of the fine step, and no row sees the sum.
      - serious
      - The budget stays 0.5 LSB; the datasheet will state the worst column's knee DNL at each corner.
-     - comparator bench row, as W3; the datasheet table is not yet written
+     - comparator bench row, as W3; the datasheet's section Knee DNL of one column adds the model's DNL (CI's run
+       on commit 8fa3957) to the comparator row's 3 sigma: 0.71 to 0.76 of the fine step, so a column at 3 sigma
+       does not keep within 0.7 at any corner, stated there plainly
    * - X3
      - A faster comparator or a new bias moves the knee error by several LSB, so the convert bench would judge the
        circuit on a stale pin.
@@ -303,8 +308,9 @@ Review of the plan after the whole circuit
        exists, the pin is the model's k at tt.
      - `make knee` on commit f875b59, after the last change to the comparator: 6.727 LSB at tt, so k = 7 (it was
        11 for the first-cut comparator); again on commit 76b0944, with the convert bench's digital clock: 6.738
-       LSB, k = 7; the pin is now the model's k at tt, 5, held by the project row knee_pin (0 at tt), and the
-       convert bench with k = 5 gives convert_typical 1.917 LSB at tt
+       LSB, k = 7; the pin is now the model's k at tt, 6, held by the project row knee_pin (0 at tt in CI's run on
+       commit 8fa3957), and the convert bench with k = 6 gives convert_typical 1.967 LSB at tt and 1.467 to 2.058
+       LSB over its three samples
    * - X4
      - The comparator-slip fault fails a transistor row only, so it never shows a figure of the model moving.
      - serious
