@@ -47,12 +47,11 @@ def save(figure, path):
 
 
 def plot_wakeup(spec_dir, out_dir):
-    """Held ramp level's error from enable, at each corner."""
+    """Held ramp level's error from enable against the awake operating point, at each corner."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        data = read_columns(os.path.join(spec_dir, "wakeup", corner, "wakeup_curve.txt"), 4)
-        time, level = data[:, 0], data[:, 1]
-        settled = np.mean(level[(time > 20.8e-6) & (time < 21.1e-6)])
+        data = read_columns(os.path.join(spec_dir, "wakeup", corner, "wakeup_curve.txt"), 6)
+        time, level, settled = data[:, 0], data[:, 1], data[0, 5]
         window = (time > ENABLE_TIME) & (time < READY_TIME + 0.3e-6)
         error = np.maximum(np.abs(level[window] - settled), 1e-6)
         axis.semilogy((time[window] - ENABLE_TIME) * 1e6, error * 1e3, label=corner, linewidth=1)
