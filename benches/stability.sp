@@ -320,7 +320,7 @@ Xlow_driver high_driver 0 0 vdd_driver vdd_driver low_driver sky130_fd_sc_hd__in
 * Reset control, unit array and buffer
 Xctrl_driver vdd_driver 0 ramp_driver sense_driver dump_driver voff_driver swreset_driver swreset_b_driver
 + swoffset_driver swoffset_b_driver en_level_driver en_b_driver fast_start_b_driver
-+ vbn_driver vcasn_driver vbp_driver vcasp_driver ramp_ctrl
++ low_driver vbn_driver vcasn_driver vbp_driver vcasp_driver ramp_ctrl
 Xcore_driver 0 ramp_driver dump_driver vbn_ramp_driver vcas_ramp_driver
 + low_driver low_driver low_driver low_driver low_driver low_driver low_driver low_driver
 + high_driver high_driver high_driver high_driver high_driver high_driver high_driver high_driver

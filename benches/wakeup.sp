@@ -34,7 +34,7 @@ Iref vdd_reference iref 1u
 
 * Ramp inputs (100 Ohm in the circuit): 100 ps edges, times from en
 Ven en_source 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 {wake} 0 {wake+1e-10} {vdd})
-Vfast fast_source 0 pwl(0 0 {wake} 0 {wake+1e-10} {vdd} {wake+0.6e-6} {vdd} {wake+0.6001e-6} 0)
+Vfast fast_source 0 pwl(0 0 {wake} 0 {wake+1e-10} {vdd} {wake+1.2e-6} {vdd} {wake+1.2001e-6} 0)
 Vswreset swreset_source 0 pwl(0 {vdd} {wake+2.32e-6} {vdd} {wake+2.3201e-6} {vdd*(1-rows)}
 + {wake+3.78e-6} {vdd*(1-rows)} {wake+3.7801e-6} {vdd} {wake+12.92e-6} {vdd} {wake+12.9201e-6} {vdd*(1-rows)}
 + {wake+14.38e-6} {vdd*(1-rows)} {wake+14.3801e-6} {vdd})

@@ -25,7 +25,7 @@ Iref 0 iref dc 1u pwl(0 0 {supply_ramp} 1u)
 
 * Ramp inputs: en and fast start from en, SWRESET closed, units on dump
 Ven en_source 0 dc {vdd} pwl(0 0 {supply_ramp+1e-6} 0 {supply_ramp+1.0001e-6} {vdd})
-Vfast fast_source 0 dc 0 pwl(0 0 {supply_ramp+1e-6} 0 {supply_ramp+1.0001e-6} {vdd} {supply_ramp+1.6e-6} {vdd} {supply_ramp+1.6001e-6} 0)
+Vfast fast_source 0 dc 0 pwl(0 0 {supply_ramp+1e-6} 0 {supply_ramp+1.0001e-6} {vdd} {supply_ramp+2.2e-6} {vdd} {supply_ramp+2.2001e-6} 0)
 Vswreset swreset_source 0 dc {vdd} pwl(0 0 {supply_ramp} {vdd})
 Vswoffset swoffset_source 0 0
 Vfine fine_source 0 0

@@ -1,7 +1,7 @@
 // Row sequencer
 
 module row_sequencer #(
-    parameter int FAST_START_CLOCKS = 60,
+    parameter int FAST_START_CLOCKS = 120,
     parameter int WAKE_CLOCKS = 150,
     parameter int PREREAD_START = 16,
     parameter int PREREAD_RESET_CLOCKS = 30

@@ -62,6 +62,7 @@ Xswoffset_drive swoffset_b vss vss vdd vdd swoffset_level sky130_fd_sc_hd__inv_1
 Xen_invert en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 Xen_drive en_b vss vss vdd vdd en_level sky130_fd_sc_hd__inv_1
 Xfast_start_invert fast_start vss vss vdd vdd fast_start_b sky130_fd_sc_hd__inv_1
+Xfast_start_drive fast_start_b vss vss vdd vdd fast_start_level sky130_fd_sc_hd__inv_1
 
 * Unit array and ramp capacitor
 Xcore vss ramp dump vbn_ramp vcas_ramp fine_en0 fine_en1 fine_en2 fine_en3 fine_en4 fine_en5 fine_en6 fine_en7
@@ -73,7 +74,7 @@ Xcore vss ramp dump vbn_ramp vcas_ramp fine_en0 fine_en1 fine_en2 fine_en3 fine_
 
 * Reset level, reset driver and switches
 Xctrl vdd vss ramp ramp dump voff swreset_level swreset_b swoffset_level swoffset_b en_level en_b fast_start_b
-+ vbn vcasn vbp vcasp ramp_ctrl
++ fast_start_level vbn vcasn vbp vcasp ramp_ctrl
 
 * Unity-gain buffer
 Xbuffer vdd vss ramp vramp vramp vbn vbp vcasn vcasp en_level ramp_buffer
@@ -91,4 +92,5 @@ Cw_swoffset_b swoffset_b vss 5f
 Cw_en_level en_level vss 5f
 Cw_en_b en_b vss 5f
 Cw_fast_start_b fast_start_b vss 5f
+Cw_fast_start_level fast_start_level vss 5f
 .ends ramp_gen

@@ -19,28 +19,29 @@ C {ipin.sym} -600 -630 0 0 {name=p10 lab=swoffset_b}
 C {ipin.sym} -600 -600 0 0 {name=p11 lab=en}
 C {ipin.sym} -600 -570 0 0 {name=p12 lab=en_b}
 C {ipin.sym} -600 -540 0 0 {name=p13 lab=fast_start_b}
+C {ipin.sym} -600 -525 0 0 {name=p18 lab=fast_start}
 C {ipin.sym} -600 -510 0 0 {name=p14 lab=vbn}
 C {ipin.sym} -600 -480 0 0 {name=p15 lab=vcasn}
 C {ipin.sym} -600 -450 0 0 {name=p16 lab=vbp}
 C {ipin.sym} -600 -420 0 0 {name=p17 lab=vcasp}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -800 0 0 {name=R_divider0 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -800 0 0 {name=R_divider0 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -770 0 0 {name=l2 lab=reset_tap}
 C {lab_pin.sym} -20 -800 0 0 {name=l3 lab=vss}
-T {divider: five equal res_high_po_0p35 L=44 (about 41 kOhm each, 8.8 uA at tt); the tap one unit below vdd is 0.80 vdd by matching, whatever the resistor corner} 50 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -650 0 0 {name=R_divider1 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {divider: five equal res_high_po_0p35 L=15 (about 14 kOhm each, 26 uA at tt); the tap one unit below vdd is 0.80 vdd by matching, whatever the resistor corner. 11 kOhm at the tap charges C_filter in fast start with a time constant near 40 ns, so that a level left anywhere by standby settles well within the 120 clocks} 50 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -650 0 0 {name=R_divider1 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -680 0 0 {name=l4 lab=reset_tap}
 C {lab_pin.sym} 0 -620 0 0 {name=l5 lab=divider1}
 C {lab_pin.sym} -20 -650 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=R_divider2 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=R_divider2 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 0 {name=l7 lab=divider1}
 C {lab_pin.sym} 0 -470 0 0 {name=l8 lab=divider2}
 C {lab_pin.sym} -20 -500 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -350 0 0 {name=R_divider3 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -350 0 0 {name=R_divider3 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -380 0 0 {name=l10 lab=divider2}
 C {lab_pin.sym} 0 -320 0 0 {name=l11 lab=divider3}
 C {lab_pin.sym} -20 -350 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R_divider4 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R_divider4 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l13 lab=divider3}
 C {lab_pin.sym} 0 -170 0 0 {name=l14 lab=divider_bottom}
 C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=vss}
@@ -57,27 +58,27 @@ C {lab_pin.sym} 380 -1000 0 0 {name=l22 lab=driver_vbn}
 C {lab_pin.sym} 420 -1000 0 0 {name=l23 lab=vss}
 T {filter bias: nfet_01v8 W=0.42 L=10 on the local bias, about 40 nA into the replica} 450 -1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=M_filter_replica L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -830 0 0 {name=l24 lab=reset_tap}
+C {lab_pin.sym} 420 -830 0 0 {name=l24 lab=replica_tap}
 C {lab_pin.sym} 420 -770 0 0 {name=l25 lab=filter_gate}
 C {lab_pin.sym} 380 -800 0 0 {name=l26 lab=filter_gate}
-C {lab_pin.sym} 420 -800 0 0 {name=l27 lab=vdd}
-T {replica: pfet_01v8_lvt W=10 L=1 nf=2, diode from reset_tap, sets the filter device's gate-source voltage} 450 -840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -800 0 0 {name=l27 lab=replica_tap}
+T {replica: pfet_01v8_lvt W=10 L=1 nf=2, diode from replica_tap with its body on its source, sets the filter device's gate-source voltage. It draws its 40 to 70 nA from a divider of its own: on reset_tap that current moved the tap by 2.3 mV as the bias came up after fast start} 450 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M_filter L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 0 {name=l28 lab=reset_tap}
 C {lab_pin.sym} 420 -570 0 0 {name=l29 lab=reset_level}
 C {lab_pin.sym} 380 -600 0 0 {name=l30 lab=filter_gate}
-C {lab_pin.sym} 420 -600 0 0 {name=l31 lab=vdd}
-T {pseudo-resistor: pfet_01v8_lvt W=0.42 L=20 at the replica's gate-source voltage, 476 times narrower, so it passes about 80 pA at saturation: near 0.3 GOhm about zero drain voltage, set by a current ratio and not by leakage} 450 -640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -600 0 0 {name=l31 lab=replica_tap}
+T {pseudo-resistor: pfet_01v8_lvt W=0.42 L=20 at the replica's gate-source voltage, 476 times narrower, so it passes about 80 pA at saturation: near 0.3 GOhm about zero drain voltage, set by a current ratio and not by leakage. Its body sits on replica_tap, a few mV under reset_tap: a drain junction reverse-biased to vdd leaked into reset_level and set it off the tap, and a body on reset_tap coupled the settling gate into the tap during fast start} 450 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=C_filter model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -430 0 0 {name=l32 lab=reset_level}
 C {lab_pin.sym} 400 -370 0 0 {name=l33 lab=vss}
 T {filter capacitor: cap_mim_m3_1 40 x 40 um, 3.2 pF, referred to vss; pole near 150 Hz, and large against the driver's input capacitance} 450 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M_fast_start L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M_fast_start L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l34 lab=reset_tap}
 C {lab_pin.sym} 420 -170 0 0 {name=l35 lab=reset_level}
 C {lab_pin.sym} 380 -200 0 0 {name=l36 lab=fast_start_b}
-C {lab_pin.sym} 420 -200 0 0 {name=l37 lab=vdd}
-T {fast-start switch: pfet_01v8_lvt W=2 L=0.35 across the pseudo-resistor while fast_start is high; the divider (32 kOhm) then charges C_filter with a time constant near 60 ns} 450 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -200 0 0 {name=l37 lab=reset_tap}
+T {fast-start switch: pfet_01v8_lvt W=0.84 L=0.35 across the pseudo-resistor while fast_start is high, body on reset_tap so that no junction on reset_level is reverse-biased; at W=2 its channel charge lifted reset_level by 1.2 mV as it opened} 450 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M_driver_inn L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l38 lab=driver_fold_mirror}
 C {lab_pin.sym} 1020 30 0 0 {name=l39 lab=driver_tail}
@@ -249,3 +250,36 @@ C {capa.sym} 2800 900 0 0 {name=Cw_offset_plate m=1 value=3f footprint=1206 devi
 C {lab_pin.sym} 2800 870 0 0 {name=l147 lab=offset_plate}
 C {lab_pin.sym} 2800 930 0 0 {name=l148 lab=vss}
 T {Cw_offset_plate: wire estimate} 2830 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M_fast_start_dummy L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l149 lab=reset_level}
+C {lab_pin.sym} 420 130 0 0 {name=l150 lab=reset_level}
+C {lab_pin.sym} 380 100 0 0 {name=l151 lab=fast_start}
+C {lab_pin.sym} 420 100 0 0 {name=l152 lab=reset_tap}
+T {fast-start dummy: pfet_01v8_lvt W=0.42 L=0.35, half the switch, source and drain on reset_level, driven from fast_start: takes back the channel charge that the switch leaves on C_filter as it opens} 450 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 -800 0 0 {name=R_replica0 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -830 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} -300 -770 0 0 {name=l154 lab=replica_tap}
+C {lab_pin.sym} -320 -800 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 -650 0 0 {name=R_replica1 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -680 0 0 {name=l156 lab=replica_tap}
+C {lab_pin.sym} -300 -620 0 0 {name=l157 lab=replica1}
+C {lab_pin.sym} -320 -650 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 -500 0 0 {name=R_replica2 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -530 0 0 {name=l159 lab=replica1}
+C {lab_pin.sym} -300 -470 0 0 {name=l160 lab=replica2}
+C {lab_pin.sym} -320 -500 0 0 {name=l161 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 -350 0 0 {name=R_replica3 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -380 0 0 {name=l162 lab=replica2}
+C {lab_pin.sym} -300 -320 0 0 {name=l163 lab=replica3}
+C {lab_pin.sym} -320 -350 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 -200 0 0 {name=R_replica4 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -230 0 0 {name=l165 lab=replica3}
+C {lab_pin.sym} -300 -170 0 0 {name=l166 lab=replica_bottom}
+C {lab_pin.sym} -320 -200 0 0 {name=l167 lab=vss}
+T {replica divider: five equal res_high_po_0p35 L=88 (about 80 kOhm each, 4.4 uA at tt), the same ratio as the main divider; the replica's current pulls its tap a few mV under reset_tap} -250 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M_replica_enable L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 0 {name=l168 lab=replica_bottom}
+C {lab_pin.sym} -280 30 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} -320 0 0 0 {name=l170 lab=en}
+C {lab_pin.sym} -280 0 0 0 {name=l171 lab=vss}
+T {replica divider enable: nfet_01v8 W=1 L=0.15; en low opens it} -250 -40 0 0 0.2 0.2 {}
