@@ -58,8 +58,9 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | convert_mismatch (project row) | at most 3 LSB | 2.782 LSB (1.590 to 2.782 over 3 samples) | | | | | convert, 3 fixed-seed samples | schematic, ramp_core extracted |
 | column_drift (project row) | at most 0.5 LSB | 0.330 | 0.445 | 0.327 | 0.289 | 0.426 LSB | convert | schematic, ramp_core extracted |
 | column_power | at most 50 uW | 19.73 uW | | | | | convert, averaged over a row | schematic, ramp_core extracted |
-| wakeup | at most 2 us | 0.801 | 0.900 | 0.958 | 0.734 | 0.950 us | wakeup, first row after the pre-read | schematic, ramp_core extracted |
-| wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.900 | 0.958 | 0.734 | 0.950 us | wakeup | schematic, ramp_core extracted |
+| wakeup (unmet, pending) | at most 2 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit 0658905 | schematic, ramp_core extracted |
+| wakeup_stretch (stretch, unmet) | at most 1 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | the same run | schematic, ramp_core extracted |
+| wakeup_power_up (project row, unmet, pending) | at most 2 us | 1.512 | 6000 or more | 1205 | 1.447 | 1.476 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
 | standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | standby | schematic, ramp_core extracted |
 | slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
 | slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
@@ -84,7 +85,9 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | flow_slack | at least 0 ns | 0.1235 ns (hold, fast corner; setup 2.482 ns at the slow corner) | | | | | flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
 | flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | flow | routed column_logic |
 
-The same run caught every fault: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet fails input_noise and, as comparator_pair_nfet_model, the model's noise row, count_by_two_early fails logic_bench, and in the ramp_core configuration top_plates_off_ramp fails LVS, where the drawn core has no DRC error and an LVS match. At the four crossings the worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.058 us (ss, 1.62 V, -20 C, MIM low), a select overdrive of 0.602 V and a load error of 1.32%.
+Wake-up fails. Against the awake operating point the held ramp level settles 1.33 to 1.51 us after enable at every corner after 8 us of standby and at tt, ss_hot and ss_cold after 1 ms of standby, but 3.88 us after enable at ff_cold and ff_hot after 1 ms of standby. After power-up the first level settles in 1.43 to 1.51 us at tt, ff_cold and ff_hot, but takes 860 to 1205 us at ss_cold and more than 6 ms at ss_hot with a 1 ms supply ramp. Allow those times before the first row that you use after a long standby or after power-up (doc/design-notes.md, section Reset level at wake-up).
+
+The same run caught every fault: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet fails input_noise and, as comparator_pair_nfet_model, the model's noise row, count_by_two_early fails logic_bench, and in the ramp_core configuration top_plates_off_ramp fails LVS, where the drawn core has no DRC error and an LVS match. At the four crossings the worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.563 us (ff, 1.62 V, 85 C, passives low, after 1 ms of standby; `signoff sim signoff/crossing.toml wakeup` on commit 0658905), a select overdrive of 0.602 V and a load error of 1.32%.
 
 The convert bench carries its 60 further columns as four scaled copies of 15 complete columns, each with its own mismatch draw, written at build time from the leaf netlists by `scripts/scale_cells.py`; no deck puts m= on a cell of the project's own. In that run the slowest benches were the flow (12.5 minutes on four threads), the convert bench (7.8 to 9.7 minutes a run, eight runs), the model bench (5.7 to 6.1 minutes a corner) and the comparator's 500 samples (8.4 minutes on the cores left over).
 
@@ -110,7 +113,7 @@ Run the tests (the script tests, the whole sign-off, the drawn core's sign-off a
 bash .ci/run
 ```
 
-which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, standby, pixel_dc, pixel_hold, comparator, convert, model), which runs the nominal circuit alone unless you add `SAMPLES=N` for N mismatch samples as well, `make model-test` for the model's tests alone, `make signoff`, `make crossing`, `make knee`, `make ramp-mismatch`, `make logic` (the logic bench and reset test), `make flow` (the OpenROAD flow of the column logic) and `make flow-picture`.
+which installs the Python packages in `requirements.txt` and calls `make test`. Other targets: `make netlists`, `make layout` (build/layout/ramp_core.gds), `make picture` (doc/ramp_core_layout.png), `make sim-BENCH CORNER=corner` for one bench at one corner (ramp, psrr, stability, noise, wakeup, wakeup_power, standby, pixel_dc, pixel_hold, comparator, convert, model), which runs the nominal circuit alone unless you add `SAMPLES=N` for N mismatch samples as well, `make model-test` for the model's tests alone, `make signoff`, `make crossing`, `make knee`, `make ramp-mismatch`, `make logic` (the logic bench and reset test), `make flow` (the OpenROAD flow of the column logic) and `make flow-picture`.
 
 The column drift deck, `benches/column_drift.sp`, is not a sign-off bench. It runs one row of the bias cell and two columns with the ramp held, and prints the largest drift of a column line between the first and last count of the signal conversion in LSB. Run it at one corner with `make column-drift CORNER=corner`, and add `AT=vdd=1.98` to move the supply.
 

@@ -229,3 +229,24 @@ A dark code is the difference of two rounded counts, so it moves by a whole LSB 
 | failure | cause | fix |
 | --- | --- | --- |
 | CI's clean-clone run on commit b743fd4 failed convert_mismatch: its second sample at tt read 3.234 LSB (at most 3), at a knee level that tripped at count 524, six counts past the switch; the three samples gave 1.586 to 3.234 LSB and the nominal run 2.033 LSB | With the further columns as four scaled groups, each with its own draw, the whole circuit's knee error at k = 0 spreads from 5.90 LSB (nominal) to 7.02, 7.54 and 8.73 LSB over the three samples. The pin held at 6, below the model's E of 7.01 at tt, leaves every coarse code E - k high, and a bright column's line rises 0.5 to 1.2 LSB over the signal conversion on top of that. The search took the pin nearest E among those whose DNL about the knee stays within half a step, and k = 7 gave 0.51 | The search now takes the pin nearest E among those whose DNL about the knee stays within the specification's 0.7 of a step: k = 7 at tt (DNL about the knee 0.51 of a step in the model), held in the convert bench. Each coarse code moves one LSB down, towards the law |
+
+## Reset level at wake-up
+
+The wakeup bench once took the level 12 us after enable as final, while the reset level was still creeping back through the filter's sub-kHz pole, so it gave 0.73 to 0.96 us where the true figure was milliseconds. It now takes the final level from the awake circuit's own operating point, runs a second case with 1 ms of standby held for 6 ms, and a new bench, wakeup_power, wakes the circuit from 0 V after supply ramps of 1 us and 1 ms. On the old ramp_ctrl with its 60-clock fast start, at tt (`signoff sim signoff/aarampcolumn.toml wakeup wakeup_power --corner tt`, commit 617150d with the old circuit): 3333 uV off at ready after 8 us of standby, 2626 us after 1 ms of standby, 1884 and 3831 us after power-up.
+
+| failure | cause | fix |
+| --- | --- | --- |
+| The level left fast start 2.3 mV above its final value | The replica that biases the pseudo-resistor drew 40 to 70 nA from the divider tap, and its bias came up only after fast start. | The replica has a divider of its own (L=88, 4.4 uA), and the main divider is a third of its resistance (11 kOhm at the tap). |
+| Opening the fast-start switch lifted the level 1.2 mV | Channel charge of the W=2 switch on 3.2 pF. | W=0.84 with a half-size dummy driven from fast_start. |
+| Attempt 1: the level still ended 0.29 mV under its final value at tt | p+ junctions on reset_level reverse-biased to vdd leak through the pseudo-resistor, so the final level sits above the tap. | Attempt 2: the switch, dummy and pseudo-resistor bodies on reset_tap. The level then matched the tap, but the pseudo-resistor's settling gate pulled the tap through its body in fast start (-0.15 mV). |
+| Attempt 3: after 1 ms of standby the level ended 0.84 mV low at tt | The reset driver's local bias decays in standby, so the driver was still slewing when fast start ended, and its input pair coupled that swing into the filter. | The pseudo-resistor's body on the replica's tap, and fast start of 120 clocks (FAST_START_CLOCKS in the row sequencer). |
+
+Results of attempt 3 on the schematic with ramp_core extracted (`signoff sim signoff/aarampcolumn.toml wakeup wakeup_power psrr stability standby --samples 0` and `signoff sim signoff/crossing.toml wakeup`, commit 0658905):
+
+| case | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| wakeup, 8 us of standby | 1.376 | 1.410 | 1.441 | 1.348 | 1.397 us |
+| wakeup, 1 ms of standby | 1.414 | 1.327 | 1.458 | 3.881 | 3.880 us |
+| wakeup_power, 1 us and 1 ms supply ramps | 1.461, 1.512 | 1.505, at least 6000 | 860, 1205 | 1.425, 1.447 | 1.471, 1.476 us |
+
+The crossings give 1.37 to 1.56 us. standby stays at 0.913 uA, ramp_psrr at 54.2 dB or more and buffer_stability at 59.3 deg or more at every corner. The divider's extra 21 uA costs about 0.6 uW a column and nothing in standby. Still open: after a long standby at ff something moves the level until 3.9 us after enable, and at ss a level from power-up settles through the pseudo-resistor for milliseconds (355 uV off 6 ms after enable at ss_hot with the 1 ms ramp). Neither was traced in this change, so both rows stand in signoff/pending with these figures.

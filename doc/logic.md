@@ -32,7 +32,7 @@ The knee pin is registered on every clock of the signal conversion, and the read
 | enable | in | 1 | wake the block; low puts it in standby |
 | trim_select | in | 3 | ramp trim code, registered to trim |
 | bias_enable | out | 1 | bias cell enable, one clock after enable |
-| fast_start | out | 1 | fast start of the heavy bias lines, the first 60 wake-up clocks |
+| fast_start | out | 1 | fast start of the heavy bias lines and the reset level's filter, the first 120 wake-up clocks |
 | ready | out | 1 | wake-up done, high from wake-up clock 150 |
 | select | out | 1 | the addressed pixel row's select |
 | pixel_reset_b | out | 1 | the addressed pixel row's reset, low active |
@@ -48,7 +48,7 @@ The knee pin is registered on every clock of the signal conversion, and the read
 | count | out | 10 | the count within each window |
 | row_done | out | 1 | one clock after the last count of a row |
 
-Parameters: FAST_START_CLOCKS = 60, WAKE_CLOCKS = 150, PREREAD_START = 16, PREREAD_RESET_CLOCKS = 30.
+Parameters: FAST_START_CLOCKS = 120, WAKE_CLOCKS = 150, PREREAD_START = 16, PREREAD_RESET_CLOCKS = 30.
 
 ### column_latch
 
@@ -93,7 +93,7 @@ Clock 0 of the wake-up is the first clock with bias_enable high. A sensor's row 
 
 | wake-up clocks | action |
 | --- | --- |
-| 0 to 59 | fast_start high; auto_zero high through the whole wake-up |
+| 0 to 119 | fast_start high; auto_zero high through the whole wake-up |
 | 16 to 45 | preread_select and preread_reset high: every pixel row selected and reset |
 | 46 to 149 | preread_select high: every pixel row selected, the column lines settle on the reset level |
 | 150 | ready high, preread_select low, select high: the first row starts |
