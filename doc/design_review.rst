@@ -188,7 +188,8 @@ Second review and review of the first cut
    * - T2
      - One-sided trim segments give a ratio of 2.04 at the middle code.
      - serious
-     - A fixed copy of the middle code's segments runs with the fine group; range -1.9% to +1.4% in 0.48% steps.
+     - A fixed copy of the middle code's segments runs with the fine group; range -1.6% to +1.1% at tt in unequal
+       steps of 0.25% to 0.44%; the segments drawn as 0.08, 0.16 and 0.32 of a unit carry 0.066, 0.116 and 0.270.
      - slope_ratio 1.9904 to 1.9993 at the middle code: met
    * - T3
      - The heavy bias lines (about 17 pF and 16 pF) take 9 to 18 us to start from a diode of a few uA.

@@ -60,7 +60,7 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | column_power | at most 50 uW | 19.73 uW | | | | | convert, averaged over a row | schematic, ramp_core extracted |
 | wakeup | at most 2 us | 0.801 | 0.900 | 0.958 | 0.734 | 0.950 us | wakeup, first row after the pre-read | schematic, ramp_core extracted |
 | wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.900 | 0.958 | 0.734 | 0.950 us | wakeup | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | standby | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C, the block alone; with the 1 uA reference about 1.91 uA, over the 1 uA stretch goal | | standby, without the reference | schematic, ramp_core extracted |
 | slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
 | slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
 | ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | ramp | schematic, ramp_core extracted |

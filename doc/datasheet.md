@@ -30,7 +30,7 @@ The analog pins are those of the `aarampcolumn` subcircuit in `spice/aarampcolum
 | pin | direction | function |
 | --- | --- | --- |
 | vdd_shared, vdd_column0..3, vdd_logic, vss | supply | 1.8 V supplies of the shared blocks, of each column and of the logic and kit cells; ground (the SPICE top holds four of the 64 columns, as the benches use it) |
-| iref | in | 1 uA reference current into the bias cell |
+| iref | in | 1 uA reference current into the bias cell; keep it on in standby, because the held ramp master is fed from it |
 | pd0..3 | analog | the photodiode node of each column's bench pixel; in a sensor the pixel array takes its place |
 | clock | in | 100 MHz |
 | reset_n | in | asynchronous reset, low active |
@@ -61,7 +61,7 @@ Temperature and supply move k by up to two: it rises when slow and falls when fa
 
 ### Trim pins
 
-trim_select steers three binary segments of the ramp's shared master (0.08, 0.16 and 0.32 of a unit) onto the coarse units or to dump, while a fixed copy of the middle code's segments runs with the fine units. At the middle code 4 both groups carry the same current and the slope ratio is two by construction; the range is -1.9% to +1.4% of the ratio in steps of 0.48%. The slope-ratio rows below hold the pins at code 4.
+trim_select steers three binary segments of the ramp's shared master (drawn as 0.08, 0.16 and 0.32 of a unit) onto the coarse units or to dump, while a fixed copy of the middle code's segments runs with the fine units. At the middle code 4 both groups carry the same current and the slope ratio is two by construction. The trim covers -1.6% to +1.1% of the ratio at tt (codes 0 and 7 in the table). The segments' drawn shares are not their currents: the narrow segments carry less than their drawn share, 0.066, 0.116 and 0.270 of a unit at tt, so the steps are unequal, 0.25% to 0.44% of the ratio. The slope-ratio rows below hold the pins at code 4.
 
 | trim_select | slope ratio at tt | at ss_hot | at ss_cold | at ff_cold | at ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -112,7 +112,7 @@ Every figure here comes from CI's clean-clone run on commit 588cb32 (`bash .ci/r
 | column_power | at most 50 uW | 19.73 uW | | | | | convert, averaged over a row | schematic, ramp_core extracted |
 | wakeup | at most 2 us | 0.801 | 0.900 | 0.958 | 0.734 | 0.950 us | wakeup, first row after the pre-read | schematic, ramp_core extracted |
 | wakeup_stretch (stretch) | at most 1 us | 0.801 | 0.900 | 0.958 | 0.734 | 0.950 us | wakeup | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | standby | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C, the block alone; with the 1 uA reference about 1.91 uA, over the 1 uA stretch goal | | standby, without the reference | schematic, ramp_core extracted |
 | slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
 | slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
 | ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | ramp | schematic, ramp_core extracted |
@@ -182,11 +182,11 @@ The ramp generator of aarampcolumn follows the I/C piecewise-linear ramp of "ADC
 | integration capacitor | An integration capacitance distributed in the columns, whose value the paper does not give. Three trim bits cover lot-to-lot mismatch of "the fringe capacitances" (Section IV). | 10 pF of cap_mim_m3_1 as sixteen plates of 17.21 by 17.21 um in one 4 by 4 block of the drawn ramp_core, above the unit array. The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt with its wiring. | The MIM is the kit's densest linear capacitor (about 2.0 fF/um2). Its kTC noise on 10 pF is about 20 uV. The paper itself asks for a large integration capacitance because of the kTC noise of its two resets. One block on the axis of the unit array keeps the ramp node short, and both unit groups discharge the same sixteen plates through the same path. The slope moves with the MIM corner (1.778 to 2.231 fF/um2), while the slope ratio does not. |
 | ramp distribution | The paper lists an integration capacitance, a buffer, a comparator and a ripple counter as the parts of its column-parallel ADC, and distributes the integration capacitance in the columns (Section IV). | One ramp generator, with its 10 pF in one block, and one unity-gain ramp_buffer (lvt folded-cascode first stage, Miller second stage) drive all 64 comparators. | With 64 columns one capacitor and one buffer cost little power per column (a budget of 100 uA for the buffer is 1.6 uA a column). The buffer is designed for the 7 pF that the comparators' Cr present while auto-zero is closed. |
 | column pitch | 2.2 um, twice the pixel pitch, with converters at the top and bottom of the array (Section IV) | Relaxed. The column is not drawn yet, so no pitch is given here. Each column holds five cap_mim_m3_1 plates of 6.92 by 6.92 um (Cp, Cr, two hold plates and the second stage's coupling capacitor), an nfet_01v8_lvt input pair of W=5 L=0.5, and a load sink of two nfet_01v8 W=12 L=2 in series. | One MIM plate alone is three times as wide as 2.2 um. The input pair is sized for the noise limit, and the load's stacked sink holds its current within 2% down to a column of 0.20 V. With 64 columns a row is short, so the column can take the width that these devices need. |
-| power-down and wake-up | Not described. The paper's sensor reads 13 Mpixel at 55 frames/s and mentions no standby. | EN low opens every current path except the held ramp master. Wake-up to a ramp reset level within 250 uV and a ready comparator takes 0.73 to 0.96 us at the five corners, against a limit of 2 us (CI's run on commit ba8821a, `signoff run signoff/aarampcolumn.toml`, wakeup bench, schematic with ramp_core extracted). Standby is 0.913 uA at ff_cold and 85 C (standby bench, same run). | The sensor is duty-cycled and wakes for each frame. The heavy bias lines (about 17 pF on the units' gate line and 16 pF on the column loads' line) are held through standby or fast-started, because a diode of a few uA would need 9 to 18 us to charge them. |
+| power-down and wake-up | Not described. The paper's sensor reads 13 Mpixel at 55 frames/s and mentions no standby. | EN low opens every current path except the held ramp master. Wake-up to a ramp reset level within 250 uV and a ready comparator takes 0.73 to 0.96 us at the five corners, against a limit of 2 us (CI's run on commit ba8821a, `signoff run signoff/aarampcolumn.toml`, wakeup bench, schematic with ramp_core extracted). Standby is 0.913 uA at ff_cold and 85 C for the block alone (standby bench, same run); the 1 uA reference must keep flowing to feed the held ramp master, so with it standby is about 1.91 uA, over the stretch goal of 1 uA. | The sensor is duty-cycled and wakes for each frame. The heavy bias lines (about 17 pF on the units' gate line and 16 pF on the column loads' line) are held through standby or fast-started, because a diode of a few uA would need 9 to 18 us to charge them. |
 | unit array and gain | An 11-bit thermometric array. 8 bits set the analog gain from 0.25 to 16, and the slope spans 30 mV/us to 0.5 V/us in 1 mV/us steps. | 16 thermometric units: 8 run in the fine segment (50 mV/us, one LSB of 500 uV a clock at 100 MHz) and all 16 in the coarse segment. The gain is fixed. | The specification asks for one 512 mV range. Programmable analog gain, with a four-segment ramp, is later work. |
 | unit current and master | Not described. The paper gives no unit current and does not say how the units are biased. | 60.1 nA a unit, each unit four nfet_01v8 W=6 L=12.5 in series under a cascode, steered between the ramp and a dump node. All units and trim segments share one master gate line. | Long units keep the unit mismatch near 0.55%. A master for each group would put the difference of the two masters into the slope ratio at half its size. Steering, rather than switching, keeps each cascode node up, so the knee is a clean current step. |
-| trim | 3 bits trim the lot-to-lot mismatch of the fringe capacitances and the integration current. | 3 bits steer binary segments of the shared master (0.08, 0.16 and 0.32 of a unit, drawn at the unit's length) onto the coarse group or to dump, and a fixed copy of 0.32 of a unit runs with the fine group. This trims the slope ratio from -1.9% to +1.4% in steps of 0.48%, with a ratio of exactly two at the middle code. The absolute slope is not trimmed. | The ratio sets the DNL at the knee, while the absolute slope sets only the gain, which moves with the MIM and is given as a figure. The fixed copy makes both groups equal at the middle code, so the segments' width errors cancel there. |
-| knee correction | The comparator delay changes with the slope, D-CDS linearises the first segment only, and a digital calibration algorithm beside the array corrects the knee, with +/-0.5 LSB of DNL after calibration (Section IV). | Each column latches the shared count at its trip, and the readout that the 64 columns share counts it by one, then by two from count 512 + k. The whole-number knee pin k (held at 6, the model's k at tt) corrects the knee error in the count itself. | A pin in the counter needs no post-processing of the data. The knee error moves with the corner by about 2 LSB (6.7 LSB at tt, 8.7 LSB at ss_cold), so the pin is given for each corner once the model finds it. |
+| trim | 3 bits trim the lot-to-lot mismatch of the fringe capacitances and the integration current. | 3 bits steer binary segments of the shared master (drawn as 0.08, 0.16 and 0.32 of a unit, at the unit's length) onto the coarse group or to dump, and a fixed copy of 0.32 of a unit (drawn) runs with the fine group. The segments carry 0.066, 0.116 and 0.270 of a unit at tt, less than their drawn shares. This trims the slope ratio from -1.6% to +1.1% at tt in unequal steps of 0.25% to 0.44%, with a ratio of exactly two at the middle code. The absolute slope is not trimmed. | The ratio sets the DNL at the knee, while the absolute slope sets only the gain, which moves with the MIM and is given as a figure. The fixed copy makes both groups equal at the middle code, so the segments' width errors cancel there. |
+| knee correction | The comparator delay changes with the slope, D-CDS linearises the first segment only, and a digital calibration algorithm beside the array corrects the knee, with +/-0.5 LSB of DNL after calibration (Section IV). | Each column latches the shared count at its trip, and the readout that the 64 columns share counts it by one, then by two from count 512 + k. The whole-number knee pin k (held at 7, the model's k at tt) corrects the knee error in the count itself. | A pin in the counter needs no post-processing of the data. The knee error moves with the corner by about 2 LSB (7.01 LSB at tt, 8.34 LSB at ss_cold), so the pin is given for each corner once the model finds it. |
 | reset level | A regulator makes the reset voltage with 63 dB of PSRR above 100 kHz, to keep line noise under 15 uV rms. | 0.80 VDD from a res_high_po divider, filtered below 1 kHz, driven onto the capacitor by a reset driver. The ramp's supply rejection is 54.3 to 56.1 dB at 100 kHz against a limit of 36 dB (CI's run on commit ba8821a, psrr bench, schematic with ramp_core extracted). | A ratio of VDD keeps the ramp within the buffer's range at every supply and does not follow the resistor corner. The specification's line-noise limit is 36 dB. |
 | offset step | SWOFFSET generates an offset before the ramp starts. The paper does not say what drives it. | SWOFFSET moves a plate between VSS and Voff, a quiet level from the bias cell, and lifts the ramp by about 32 LSB. It acts in a 16-clock lead before each conversion, while the units still run into dump. | A plate driven from VDD would couple the supply onto the held ramp. An auto-zeroed comparator rests at its trip point, so the lead drives every comparator high before the first count. |
 | counter | Ripple counter in each column | One synchronous SystemVerilog count shared by the 64 columns; each column keeps a synchroniser and the counts it latched, and one shared readout applies the knee law, the offset subtraction, a pedestal of 16 codes and a clamp to 0 to 1023, one column a clock | The pedestal keeps dark-level noise from being clipped at code 0. A law and a subtractor built once, rather than in every column, halve the logic's cells. |
