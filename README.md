@@ -61,7 +61,7 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | wakeup (unmet, pending) | at most 2 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit 0658905 | schematic, ramp_core extracted |
 | wakeup_stretch (stretch, unmet) | at most 1 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | the same run | schematic, ramp_core extracted |
 | wakeup_power_up (project row, unmet, pending) | at most 2 us | 1.512 | 6000 or more | 1205 | 1.447 | 1.476 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C | | standby | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C, the block alone; with the 1 uA reference about 1.91 uA, over the 1 uA stretch goal | | standby, without the reference | schematic, ramp_core extracted |
 | slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
 | slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
 | ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | ramp | schematic, ramp_core extracted |
