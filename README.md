@@ -85,7 +85,7 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | flow_slack | at least 0 ns | 0.1235 ns (hold, fast corner; setup 2.482 ns at the slow corner) | | | | | flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
 | flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | flow | routed column_logic |
 
-CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the mended reset level. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row holds within the figures given.
+CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the mended reset level. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
 
 Wake-up fails. Against the awake operating point the held ramp level settles 1.33 to 1.51 us after enable at every corner after 8 us of standby and at tt, ss_hot and ss_cold after 1 ms of standby, but 3.88 us after enable at ff_cold and ff_hot after 1 ms of standby. After power-up the first level settles in 1.43 to 1.51 us at tt, ff_cold and ff_hot, but takes 860 to 1205 us at ss_cold and more than 6 ms at ss_hot with a 1 ms supply ramp. Allow those times before the first row that you use after a long standby or after power-up (doc/design-notes.md, section Reset level at wake-up).
 
