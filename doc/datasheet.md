@@ -101,7 +101,7 @@ The code is the signal value less the offset code plus a pedestal of 16, clamped
 
 Each figure names its run and its view. Schematic means the leaf cells' xschem netlists; wherever a bench holds ramp_core, it is simulated from its extracted layout (capacitance only), and `extracted` marks a row on that layout alone. Noise figures are estimates from .noise. Where a bench prints more than one value at a corner, the table gives the worst.
 
-Every figure here comes from CI's clean-clone run on commit 588cb32 (`bash .ci/run` with an empty HOME, 1746 s on 8 cores), which ended SIGNOFF PASS in all three configurations: aarampcolumn (27 of 27 rows, 4 of 4 faults), ramp_core (the drawn core alone, extracted) and crossing.
+Every figure here comes from CI's clean-clone run on commit 588cb32, except the wake-up rows, whose bench column names their own run. That run (`bash .ci/run` with an empty HOME, 1746 s on 8 cores) ended SIGNOFF PASS in all three configurations: aarampcolumn (27 of 27 rows, 4 of 4 faults), ramp_core (the drawn core alone, extracted) and crossing.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench | view |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -139,7 +139,7 @@ Every figure here comes from CI's clean-clone run on commit 588cb32 (`bash .ci/r
 
 CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the mended reset level. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
 
-Wake-up fails. Against the awake operating point the held ramp level settles 1.33 to 1.51 us after enable at every corner after 8 us of standby and at tt, ss_hot and ss_cold after 1 ms of standby, but 3.88 us after enable at ff_cold and ff_hot after 1 ms of standby. After power-up the first level settles in 1.43 to 1.51 us at tt, ff_cold and ff_hot, but takes 860 to 1205 us at ss_cold and more than 6 ms at ss_hot with a 1 ms supply ramp. Allow those times before the first row that you use after a long standby or after power-up (doc/design-notes.md, section Reset level at wake-up).
+Wake-up fails. Against the awake operating point the held ramp level settles 1.33 to 1.51 us after enable at every corner after 8 us of standby and at tt, ss_hot and ss_cold after 1 ms of standby, but 3.88 us after enable at ff_cold and ff_hot after 1 ms of standby. After power-up the first level settles in 1.43 to 1.51 us at tt, ff_cold and ff_hot, but takes 860 to 1205 us at ss_cold and more than 6 ms at ss_hot with a 1 ms supply ramp. Allow those times before the first row that you use after a long standby or after power-up (Design notes, section Reset level at wake-up).
 
 The same run caught every fault: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet (the comparator's input pair drawn from the kit's nfet_01v8 symbol at its default size) fails input_noise and, as comparator_pair_nfet_model, the model's own noise row, count_by_two_early (the shared readout's count by two starting a clock early) fails logic_bench, and top_plates_off_ramp fails the drawn core's LVS, which otherwise matches with no DRC error.
 
