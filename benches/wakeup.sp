@@ -17,7 +17,8 @@ Wake-up from standby to a ready ramp and comparator
 
 .include $ROOT/benches/wakeup_circuit.spice
 
-* Scenario: wake is the time of en, rows = 0 holds SWRESET closed and the units on dump
+* Scenario: wake is the time of en. rows = 0 holds SWRESET closed and the units on dump,
+* and leaves the column idle after the pre-read: no row's pixel reset, light or auto-zero.
 .param wake=9u rows=1
 
 * Supplies: shared blocks, the column under test, the other columns, bench logic
@@ -49,16 +50,16 @@ Vcoarse coarse_source 0 0
 * auto-zero in each row
 Vselect select_source 0 pwl(0 0 {wake+0.16e-6} 0 {wake+0.1601e-6} {vdd})
 Vreset_b reset_source 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 {wake} 0 {wake+1e-10} {vdd} {wake+0.16e-6} {vdd}
-+ {wake+0.1601e-6} 0 {wake+0.46e-6} 0 {wake+0.4601e-6} {vdd} {wake+3.86e-6} {vdd} {wake+3.8601e-6} 0
-+ {wake+4.02e-6} 0 {wake+4.0201e-6} {vdd})
++ {wake+0.1601e-6} 0 {wake+0.46e-6} 0 {wake+0.4601e-6} {vdd} {wake+3.86e-6} {vdd} {wake+3.8601e-6} {vdd*(1-rows)}
++ {wake+4.02e-6} {vdd*(1-rows)} {wake+4.0201e-6} {vdd})
 Vaz az_source 0 pwl(0 0 {wake} 0 {wake+1e-10} {vdd} {wake+2.3e-6} {vdd} {wake+2.3001e-6} 0 {wake+12.58e-6} 0
-+ {wake+12.5801e-6} {vdd} {wake+12.9e-6} {vdd} {wake+12.9001e-6} 0)
++ {wake+12.5801e-6} {vdd*rows} {wake+12.9e-6} {vdd*rows} {wake+12.9001e-6} 0)
 
 * Photodiode of the column under test, lit after the pre-read and after the first row's
 * reset, each time to about 0.30 V under its reset level before the next row selects it,
 * and dark while a row reads it
 Iphoto pd vss pwl(0 0 {wake+0.6e-6} 0 {wake+0.6001e-6} 5.25n {wake+1.4e-6} 5.25n {wake+1.4001e-6} 0
-+ {wake+4.1e-6} 0 {wake+4.1001e-6} 0.538n {wake+11.9e-6} 0.538n {wake+11.9001e-6} 0)
++ {wake+4.1e-6} 0 {wake+4.1001e-6} {0.538n*rows} {wake+11.9e-6} {0.538n*rows} {wake+11.9001e-6} 0)
 
 * Probe comparator and the 63 further comparators in auto-zero throughout, at mid-range
 Vprobe_az probe_az_source 0 {vdd}

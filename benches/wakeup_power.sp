@@ -57,13 +57,13 @@ set level_final = "$&level_op"
 set probe_final = "$&probe_op"
 echo "reset_level_v = $&level_op"
 
-* Take gear's steps of up to 1 us, since the trapezoidal rule rings on the kit cells'
-* outputs at such steps.
-option method=gear
 save v(vramp) i(vdd_probe)
 foreach ramp 1e-6 1e-3
   alterparam supply_ramp=$ramp
   reset
+  * Take gear's steps of up to 1 us, since the trapezoidal rule rings on the kit cells'
+  * outputs at such steps. Set it after reset, which drops an option set before it.
+  option method=gear
   let wake_time = $ramp + 1e-6
   let stop_time = wake_time + 6e-3
   set wake = "$&wake_time"
