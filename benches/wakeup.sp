@@ -10,10 +10,10 @@ Wake-up from standby to a ready ramp and comparator
 * 16 and reset from clock 16 to 45. The first row reads that pixel right after ready, and the
 * bench prints its photodiode and column levels, fine slope, trip and column currents against
 * the second row's.
-* Run 2: 1 ms of standby, then the ramp held at its reset level for 6 ms with no rows.
+* Run 2: 1 ms of standby, then the ramp held at its reset level for 2 ms with no rows.
 * wakeup_us: from en to the later of the held ramp level (vramp) within 250 uV of its final
 * value for good and the probe comparator within 1% of its final supply current. Run 1
-* judges the level before ready and 12 us after en; run 2 to the end of its 6 ms.
+* judges the level before ready and 12 us after en; run 2 to the end of its 2 ms.
 
 .include $ROOT/benches/wakeup_circuit.spice
 
@@ -229,20 +229,20 @@ echo "settled_column_v = $&column2"
 echo "first_row_column_error_mv = $&first_row_column_error_mv"
 echo "photodiode_over_vdd_mv = $&photodiode_over_vdd_mv"
 
-* Run 2: 1 ms of standby, then the level held for 6 ms. Take gear's steps of up to 1 us,
+* Run 2: 1 ms of standby, then the level held for 2 ms. Take gear's steps of up to 1 us,
 * since the trapezoidal rule rings on the kit cells' outputs at such steps.
 alterparam wake=1001u
 alterparam rows=0
 reset
 option method=gear
 save v(vramp) i(vdd_probe)
-tran 10n 7001u 0 1u
+tran 10n 3001u 0 1u
 let level_error = abs(v(vramp) - $level_final)
 let probe_error = abs(i(vdd_probe)/$probe_final - 1)
 let level_end = -1
-meas tran level_end find level_error at=7001u
+meas tran level_end find level_error at=3001u
 let probe_end = -1
-meas tran probe_end find probe_error at=7001u
+meas tran probe_end find probe_error at=3001u
 let t_level = -1
 meas tran t_level when level_error=250e-6 fall=LAST from=1001u
 let t_probe = -1
@@ -254,8 +254,8 @@ end
 let level_end_uv = level_end*1e6
 echo "long_standby_level_end_uv = $&level_end_uv"
 if level_end > 250e-6 or probe_end > 0.01
-  let long_wakeup = 6000
-  echo "wakeup: after 1 ms of standby the level is still $&level_end_uv uV off 6 ms after en; its figure is a lower bound"
+  let long_wakeup = 2000
+  echo "wakeup: after 1 ms of standby the level is still $&level_end_uv uV off 2 ms after en; its figure is a lower bound"
 else
   let long_wakeup = (t_level - 1001e-6)*1e6
   let probe_us = (t_probe - 1001e-6)*1e6

@@ -3,7 +3,7 @@ First wake-up after power-up
 * The circuit of benches/wakeup_circuit.spice starts with every node at 0 V. Every supply
 * and the reference current ramp up together over supply_ramp with en low, en rises 1 us
 * after the supplies are up, fast_start stays high for 120 clocks, and the ramp is then held
-* at its reset level for 6 ms with no rows. The final values are those of the awake
+* at its reset level for 2 ms with no rows. The final values are those of the awake
 * circuit's own operating point, with the probe comparator in auto-zero. Run 1 ramps the
 * supplies in 1 us, run 2 in 1 ms.
 * wakeup_us: from en to the later of the held ramp level (vramp) within 250 uV of its final
@@ -65,7 +65,7 @@ foreach ramp 1e-6 1e-3
   * outputs at such steps. Set it after reset, which drops an option set before it.
   option method=gear
   let wake_time = $ramp + 1e-6
-  let stop_time = wake_time + 6e-3
+  let stop_time = wake_time + 2e-3
   set wake = "$&wake_time"
   set stop = "$&stop_time"
   tran 10n $stop 0 1u uic
@@ -90,8 +90,8 @@ foreach ramp 1e-6 1e-3
   echo "supply_ramp_us = $&ramp_us"
   echo "level_end_uv = $&level_end_uv"
   if level_end > 250e-6 or probe_end > 0.01
-    let wakeup = 6000
-    echo "wakeup_power: the level is still $&level_end_uv uV off 6 ms after en; its figure is a lower bound"
+    let wakeup = 2000
+    echo "wakeup_power: the level is still $&level_end_uv uV off 2 ms after en; its figure is a lower bound"
   else
     let wakeup = (t_level - $wake)*1e6
     let probe_us = (t_probe - $wake)*1e6

@@ -91,18 +91,18 @@ C {lab_pin.sym} 1620 30 0 0 {name=l43 lab=driver_tail}
 C {lab_pin.sym} 1580 0 0 0 {name=l44 lab=reset_level}
 C {lab_pin.sym} 1620 0 0 0 {name=l45 lab=vss}
 T {non-inverting input on the filtered reset level, same as M_driver_inn} 1650 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 700 0 0 {name=M_driver_reference L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 700 0 0 {name=M_driver_reference L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 1320 730 0 0 {name=l47 lab=driver_vbn}
 C {lab_pin.sym} 1280 700 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 1320 700 0 0 {name=l49 lab=vdd}
-T {local reference: two fingers of the vbp reference, 2 uA, into M_driver_diode. The driver's tail and sink take their gate from here, not from vbn: every comparator on vbn kicks that line when the ramp steps at a reset, and a sink that followed it would pull the ramp off its level for hundreds of ns} 1350 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=M_driver_diode L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {local reference: eight fingers of the vbp reference, 8 uA, into M_driver_diode. The driver's tail and sink take their gate from here, not from vbn: every comparator on vbn kicks that line when the ramp steps at a reset, and a sink that followed it would pull the ramp off its level for hundreds of ns. At 2 uA this node came up 0.8 us after en from 0 V at ss_cold, and the driver was still slewing when fast start ended, so its input pair left 0.5 mV on the filtered level; the ramp generator is shared by all columns, so the extra 6 uA costs little} 1350 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=M_driver_diode L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 0 {name=l50 lab=driver_vbn}
 C {lab_pin.sym} 1320 1030 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1280 1000 0 0 {name=l52 lab=driver_vbn}
 C {lab_pin.sym} 1320 1000 0 0 {name=l53 lab=vss}
-T {local diode at the vbn density (1 uA per W=2 L=2)} 1350 960 0 0 0.2 0.2 {}
+T {local diode: eight W=2 L=2 fingers at the vbn density (1 uA each)} 1350 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=C_driver_bias model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 0 {name=l54 lab=driver_vbn}
 C {lab_pin.sym} 1500 1030 0 0 {name=l55 lab=vss}
