@@ -195,7 +195,7 @@ Second review and review of the first cut
      - The heavy bias lines (about 17 pF and 16 pF) take 9 to 18 us to start from a diode of a few uA.
      - serious
      - Each heavy line is held through standby or fast-started by a boosted diode that hands over before ready.
-     - wakeup against the awake operating point after 8 us and 1 ms of standby, wakeup_power from 0 V: 1.33 to 1.51 us, but 3.88 us at ff after 1 ms and milliseconds at ss after power-up: unmet; standby 0.913 uA without the reference (1.91 uA with it): stretch, unmet
+     - wakeup against the awake operating point after 8 us and 1 ms of standby, 1.34 to 1.52 us, and wakeup_power from 0 V, 1.38 to 1.63 us: met; standby 0.926 uA without the reference (about 1.93 uA with it): stretch, unmet
    * - T4
      - A comparator delay slip moves the model's knee and the transistors' alike and fails no check.
      - serious

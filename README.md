@@ -47,7 +47,7 @@ The output code is the signal value less the offset code plus a pedestal of 16, 
 
 ## Results
 
-Every figure below comes from CI's clean-clone run on commit 588cb32, except the wake-up rows, whose bench column names their own run. That run (`bash .ci/run` with an empty HOME, 1746 s on 8 cores) ran the three configurations: `signoff/aarampcolumn.toml` (SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults), `signoff/ramp_core.toml`, the drawn core alone (SIGNOFF PASS), and `signoff/crossing.toml`, each block's shortest bench at four crossings of supply and passives (SIGNOFF PASS, see `doc/crossing.md`).
+Every figure below comes from CI's clean-clone run on commit 588cb32, except the wake-up and standby rows, whose bench column names their own run. That run (`bash .ci/run` with an empty HOME, 1746 s on 8 cores) ran the three configurations: `signoff/aarampcolumn.toml` (SIGNOFF PASS, 27 of 27 rows and 4 of 4 faults), `signoff/ramp_core.toml`, the drawn core alone (SIGNOFF PASS), and `signoff/crossing.toml`, each block's shortest bench at four crossings of supply and passives (SIGNOFF PASS, see `doc/crossing.md`).
 
 The view column says whether ramp_core was extracted in that bench; every other cell is a schematic. Noise is an estimate from .noise. Where a bench prints more than one value at a corner, the table gives the worst and says which.
 
@@ -58,10 +58,10 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | convert_mismatch (project row) | at most 3 LSB | 2.782 LSB (1.590 to 2.782 over 3 samples) | | | | | convert, 3 fixed-seed samples | schematic, ramp_core extracted |
 | column_drift (project row) | at most 0.5 LSB | 0.330 | 0.445 | 0.327 | 0.289 | 0.426 LSB | convert | schematic, ramp_core extracted |
 | column_power | at most 50 uW | 19.73 uW | | | | | convert, averaged over a row | schematic, ramp_core extracted |
-| wakeup (unmet, pending) | at most 2 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit 0658905 | schematic, ramp_core extracted |
-| wakeup_stretch (stretch, unmet) | at most 1 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | the same run | schematic, ramp_core extracted |
-| wakeup_power_up (project row, unmet, pending) | at most 2 us | 1.512 | 6000 or more | 1205 | 1.447 | 1.476 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C, the block alone; with the 1 uA reference about 1.91 uA, over the 1 uA stretch goal | | standby, without the reference | schematic, ramp_core extracted |
+| wakeup | at most 2 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit ac6ec5f | schematic, ramp_core extracted |
+| wakeup_stretch (stretch, unmet) | at most 1 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | the same run | schematic, ramp_core extracted |
+| wakeup_power_up (project row) | at most 2 us | 1.450 | 1.487 | 1.473 | 1.380 | 1.632 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.926 uA at 85 C, the block alone; with the 1 uA reference about 1.93 uA, over the 1 uA stretch goal | | standby, without the reference, `signoff sim` on commit ac6ec5f | schematic, ramp_core extracted |
 | slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
 | slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
 | ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | ramp | schematic, ramp_core extracted |
@@ -85,11 +85,11 @@ The view column says whether ramp_core was extracted in that bench; every other 
 | flow_slack | at least 0 ns | 0.1235 ns (hold, fast corner; setup 2.482 ns at the slow corner) | | | | | flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
 | flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | flow | routed column_logic |
 
-CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the mended reset level. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
+CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the reset level's divider and fast-start switch of the wake-up fix, but not its local bias of 8 uA. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
 
-Wake-up fails. Against the awake operating point the held ramp level settles 1.33 to 1.51 us after enable at every corner after 8 us of standby and at tt, ss_hot and ss_cold after 1 ms of standby, but 3.88 us after enable at ff_cold and ff_hot after 1 ms of standby. After power-up the first level settles in 1.43 to 1.51 us at tt, ff_cold and ff_hot, but takes 860 to 1205 us at ss_cold and more than 6 ms at ss_hot with a 1 ms supply ramp. Allow those times before the first row that you use after a long standby or after power-up (Design notes, section Reset level at wake-up).
+Wake-up is met. Against the awake operating point the held ramp level is within 250 uV for good 1.34 to 1.52 us after enable, after 8 us and after 1 ms of standby, and 1.38 to 1.63 us after enable at the first enable after a supply ramp of 1 us or 1 ms, at every corner; 2 ms after enable every case is within 6 uV of its final value. The last of that time is the bias cell's hand-over at the end of fast start (wake-up clock 120), which moves the held ramp by a few mV for 0.14 to 0.43 us. The reset driver's local bias now draws 8 uA rather than 2 uA, so that the driver has settled before fast start ends after power-up; with the change standby is 0.926 uA at ff_cold and 85 C and ramp_psrr and buffer_stability hold at every corner (Design notes, section Reset level at wake-up). The wakeup bench holds the level for 2 ms in its long-standby case, and the wakeup_power bench for 2 ms after each supply ramp.
 
-The same run caught every fault: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet fails input_noise and, as comparator_pair_nfet_model, the model's noise row, count_by_two_early fails logic_bench, and in the ramp_core configuration top_plates_off_ramp fails LVS, where the drawn core has no DRC error and an LVS match. At the four crossings the worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.563 us (ff, 1.62 V, 85 C, passives low, after 1 ms of standby; `signoff sim signoff/crossing.toml wakeup` on commit 0658905), a select overdrive of 0.602 V and a load error of 1.32%.
+The same run caught every fault: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet fails input_noise and, as comparator_pair_nfet_model, the model's noise row, count_by_two_early fails logic_bench, and in the ramp_core configuration top_plates_off_ramp fails LVS, where the drawn core has no DRC error and an LVS match. At the four crossings the worst figures are a slope ratio of 1.9904, a coarse INL of 0.237 LSB, a phase margin of 55.2 deg, a wake-up of 1.568 us (ff, 1.62 V, 85 C, passives low, after 1 ms of standby; `signoff sim signoff/crossing.toml wakeup` on commit ac6ec5f), a select overdrive of 0.602 V and a load error of 1.32%.
 
 The convert bench carries its 60 further columns as four scaled copies of 15 complete columns, each with its own mismatch draw, written at build time from the leaf netlists by `scripts/scale_cells.py`; no deck puts m= on a cell of the project's own. In that run the slowest benches were the flow (12.5 minutes on four threads), the convert bench (7.8 to 9.7 minutes a run, eight runs), the model bench (5.7 to 6.1 minutes a corner) and the comparator's 500 samples (8.4 minutes on the cores left over).
 

@@ -49,13 +49,13 @@ The figures below come from CI's clean-clone run of `signoff run signoff/crossin
 | crossing_ramp_inl_fine | at most 0.5 LSB | 0.005 LSB | 0.025 LSB | 0.003 LSB | 0.005 LSB |
 | crossing_ramp_inl_coarse | at most 0.5 LSB | 0.065 LSB | 0.151 LSB | 0.124 LSB | 0.237 LSB |
 | crossing_buffer_stability | at least 50 deg | 71.0, 86.1, 58.5 deg | 71.1, 85.7, 59.0 deg | 72.2, 76.4, 70.5 deg | 69.6, 84.4, 55.2 deg |
-| crossing_wakeup | at most 2 us | 1.463 us | 1.563 us | 1.463 us | 1.562 us |
+| crossing_wakeup | at most 2 us | 1.472 us | 1.568 us | 1.463 us | 1.522 us |
 | crossing_select_overdrive | at least 0.150 V | 0.602 V | 0.809 V | 0.993 V | 0.778 V |
 | load_floor | at most 2% | 0.51% | 1.14% | 0.47% | 1.32% |
 
-The crossing_wakeup figures come from a later run, `signoff sim signoff/crossing.toml wakeup` on commit 0658905, with the final level taken from the awake operating point and a second case of 1 ms of standby; each is the worse of the two cases.
+The crossing_wakeup figures come from a later run, `signoff sim signoff/crossing.toml wakeup` on commit ac6ec5f, with the final level taken from the awake operating point and a second case of 1 ms of standby held for 2 ms; each is the worse of the two cases.
 
-Every row is met. The three phase margins are the buffer with auto-zero closed, the buffer with auto-zero open and the reset driver, in that order; the reset driver has the least margin at low supply with the MIM low (55.2 deg at ss_hot_mim_low). The wake-up at ss_cold_mim_low, 1.066 us, is over the specification's 1 us stretch goal, which the sign-off corners hold (0.956 us at ss_cold), though within the 2 us that this row copies.
+Every row is met. The three phase margins are the buffer with auto-zero closed, the buffer with auto-zero open and the reset driver, in that order; the reset driver has the least margin at low supply with the MIM low (55.2 deg at ss_hot_mim_low). No crossing meets the specification's 1 us stretch goal for wake-up, and neither does any sign-off corner (1.34 to 1.63 us); every one is within the 2 us that this row copies.
 
 The same run printed the ramp's range and the pixel's transfer:
 

@@ -101,7 +101,7 @@ The code is the signal value less the offset code plus a pedestal of 16, clamped
 
 Each figure names its run and its view. Schematic means the leaf cells' xschem netlists; wherever a bench holds ramp_core, it is simulated from its extracted layout (capacitance only), and `extracted` marks a row on that layout alone. Noise figures are estimates from .noise. Where a bench prints more than one value at a corner, the table gives the worst.
 
-Every figure here comes from CI's clean-clone run on commit 588cb32, except the wake-up rows, whose bench column names their own run. That run (`bash .ci/run` with an empty HOME, 1746 s on 8 cores) ended SIGNOFF PASS in all three configurations: aarampcolumn (27 of 27 rows, 4 of 4 faults), ramp_core (the drawn core alone, extracted) and crossing.
+Every figure here comes from CI's clean-clone run on commit 588cb32, except the wake-up and standby rows, whose bench column names their own run. That run (`bash .ci/run` with an empty HOME, 1746 s on 8 cores) ended SIGNOFF PASS in all three configurations: aarampcolumn (27 of 27 rows, 4 of 4 faults), ramp_core (the drawn core alone, extracted) and crossing.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench | view |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -110,10 +110,10 @@ Every figure here comes from CI's clean-clone run on commit 588cb32, except the 
 | convert_mismatch (project row) | at most 3 LSB | 2.782 LSB (1.590 to 2.782 over 3 samples) | | | | | convert, 3 fixed-seed samples | schematic, ramp_core extracted |
 | column_drift (project row) | at most 0.5 LSB | 0.330 | 0.445 | 0.327 | 0.289 | 0.426 LSB | convert | schematic, ramp_core extracted |
 | column_power | at most 50 uW | 19.73 uW | | | | | convert, averaged over a row | schematic, ramp_core extracted |
-| wakeup (unmet, pending) | at most 2 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit 0658905 | schematic, ramp_core extracted |
-| wakeup_stretch (stretch, unmet) | at most 1 us | 1.414 | 1.410 | 1.458 | 3.881 | 3.880 us | the same run | schematic, ramp_core extracted |
-| wakeup_power_up (project row, unmet, pending) | at most 2 us | 1.512 | 6000 or more | 1205 | 1.447 | 1.476 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.913 uA at 85 C, the block alone; with the 1 uA reference about 1.91 uA, over the 1 uA stretch goal | | standby, without the reference | schematic, ramp_core extracted |
+| wakeup | at most 2 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit ac6ec5f | schematic, ramp_core extracted |
+| wakeup_stretch (stretch, unmet) | at most 1 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | the same run | schematic, ramp_core extracted |
+| wakeup_power_up (project row) | at most 2 us | 1.450 | 1.487 | 1.473 | 1.380 | 1.632 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA | | | | 0.926 uA at 85 C, the block alone; with the 1 uA reference about 1.93 uA, over the 1 uA stretch goal | | standby, without the reference, `signoff sim` on commit ac6ec5f | schematic, ramp_core extracted |
 | slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
 | slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
 | ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | ramp | schematic, ramp_core extracted |
@@ -137,9 +137,9 @@ Every figure here comes from CI's clean-clone run on commit 588cb32, except the 
 | flow_slack | at least 0 ns | 0.1235 ns (hold, fast corner; setup 2.482 ns at the slow corner) | | | | | flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
 | flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | flow | routed column_logic |
 
-CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the mended reset level. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
+CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the reset level's divider and fast-start switch of the wake-up fix, but not its local bias of 8 uA. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
 
-Wake-up fails. Against the awake operating point the held ramp level settles 1.33 to 1.51 us after enable at every corner after 8 us of standby and at tt, ss_hot and ss_cold after 1 ms of standby, but 3.88 us after enable at ff_cold and ff_hot after 1 ms of standby. After power-up the first level settles in 1.43 to 1.51 us at tt, ff_cold and ff_hot, but takes 860 to 1205 us at ss_cold and more than 6 ms at ss_hot with a 1 ms supply ramp. Allow those times before the first row that you use after a long standby or after power-up (Design notes, section Reset level at wake-up).
+Wake-up is met. Against the awake operating point the held ramp level is within 250 uV for good 1.34 to 1.52 us after enable, after 8 us and after 1 ms of standby, and 1.38 to 1.63 us after enable at the first enable after a supply ramp of 1 us or 1 ms, at every corner; 2 ms after enable every case is within 6 uV of its final value. The last of that time is the bias cell's hand-over at the end of fast start (wake-up clock 120), which moves the held ramp by a few mV for 0.14 to 0.43 us. The reset driver's local bias now draws 8 uA rather than 2 uA, so that the driver has settled before fast start ends after power-up; with the change standby is 0.926 uA at ff_cold and 85 C and ramp_psrr and buffer_stability hold at every corner (Design notes, section Reset level at wake-up). The wakeup bench holds the level for 2 ms in its long-standby case, and the wakeup_power bench for 2 ms after each supply ramp.
 
 The same run caught every fault: coarse_unit_on_fine_enable fails slope_ratio, comparator_pair_nfet (the comparator's input pair drawn from the kit's nfet_01v8 symbol at its default size) fails input_noise and, as comparator_pair_nfet_model, the model's own noise row, count_by_two_early (the shared readout's count by two starting a clock early) fails logic_bench, and top_plates_off_ramp fails the drawn core's LVS, which otherwise matches with no DRC error.
 
@@ -168,7 +168,7 @@ A column at 3 sigma does not keep within 0.7 of the fine step at any corner: it 
 | codes against column step across the knee, model and whole circuit | ![knee codes](knee_codes.png) | model bench, five corners |
 | DNL about the knee, each corner with its own k | ![DNL](dnl.png) | model bench, five corners |
 | noise sources at ss_hot, referred to the column | ![noise](noise.png) | model bench, ss_hot |
-| wake-up of the held ramp level against the awake operating point, after 8 us of standby | ![wake-up](wakeup.png) | wakeup bench, run 1, five corners, `signoff sim` on commit 0658905 |
+| wake-up of the held ramp level against the awake operating point, after 8 us of standby | ![wake-up](wakeup.png) | wakeup bench, run 1, five corners, `signoff sim` on commit ac6ec5f |
 | slope ratio over mismatch | ![slope ratio](slope_ratio_mismatch.png) | ramp bench, 12 samples a corner |
 | pixel transfer | ![pixel transfer](pixel_transfer.png) | pixel_dc bench, five corners |
 | ramp_core layout | ![ramp_core](ramp_core_layout.png) | `make picture` from `make layout` |
@@ -187,7 +187,7 @@ The ramp generator of aarampcolumn follows the I/C piecewise-linear ramp of "ADC
 | integration capacitor | An integration capacitance distributed in the columns, whose value the paper does not give. Three trim bits cover lot-to-lot mismatch of "the fringe capacitances" (Section IV). | 10 pF of cap_mim_m3_1 as sixteen plates of 17.21 by 17.21 um in one 4 by 4 block of the drawn ramp_core, above the unit array. The plates total 9.64 pF, so that the ramp node holds 10.0 pF at tt with its wiring. | The MIM is the kit's densest linear capacitor (about 2.0 fF/um2). Its kTC noise on 10 pF is about 20 uV. The paper itself asks for a large integration capacitance because of the kTC noise of its two resets. One block on the axis of the unit array keeps the ramp node short, and both unit groups discharge the same sixteen plates through the same path. The slope moves with the MIM corner (1.778 to 2.231 fF/um2), while the slope ratio does not. |
 | ramp distribution | The paper lists an integration capacitance, a buffer, a comparator and a ripple counter as the parts of its column-parallel ADC, and distributes the integration capacitance in the columns (Section IV). | One ramp generator, with its 10 pF in one block, and one unity-gain ramp_buffer (lvt folded-cascode first stage, Miller second stage) drive all 64 comparators. | With 64 columns one capacitor and one buffer cost little power per column (a budget of 100 uA for the buffer is 1.6 uA a column). The buffer is designed for the 7 pF that the comparators' Cr present while auto-zero is closed. |
 | column pitch | 2.2 um, twice the pixel pitch, with converters at the top and bottom of the array (Section IV) | Relaxed. The column is not drawn yet, so no pitch is given here. Each column holds five cap_mim_m3_1 plates of 6.92 by 6.92 um (Cp, Cr, two hold plates and the second stage's coupling capacitor), an nfet_01v8_lvt input pair of W=5 L=0.5, and a load sink of two nfet_01v8 W=12 L=2 in series. | One MIM plate alone is three times as wide as 2.2 um. The input pair is sized for the noise limit, and the load's stacked sink holds its current within 2% down to a column of 0.20 V. With 64 columns a row is short, so the column can take the width that these devices need. |
-| power-down and wake-up | Not described. The paper's sensor reads 13 Mpixel at 55 frames/s and mentions no standby. | EN low opens every current path except the held ramp master. Wake-up to a ramp reset level within 250 uV of the awake operating point's and a ready comparator takes 1.33 to 1.51 us in most cases, but 3.88 us at ff after 1 ms of standby and milliseconds at ss after power-up, against a limit of 2 us, so the row is unmet (Results). Standby is 0.913 uA at ff_cold and 85 C for the block alone (standby bench, CI's run on commit 588cb32, and 0.913 uA again in `signoff sim` on commit 0658905); the 1 uA reference must keep flowing to feed the held ramp master, so with it standby is about 1.91 uA, over the stretch goal of 1 uA. | The sensor is duty-cycled and wakes for each frame. The heavy bias lines (about 17 pF on the units' gate line and 16 pF on the column loads' line) are held through standby or fast-started, because a diode of a few uA would need 9 to 18 us to charge them. |
+| power-down and wake-up | Not described. The paper's sensor reads 13 Mpixel at 55 frames/s and mentions no standby. | EN low opens every current path except the held ramp master. Wake-up to a ramp reset level within 250 uV of the awake operating point's and a ready comparator takes 1.34 to 1.52 us after standby of 8 us or 1 ms and 1.38 to 1.63 us at the first enable after power-up, against a limit of 2 us (Results). Standby is 0.926 uA at ff_cold and 85 C for the block alone (standby bench, `signoff sim` on commit ac6ec5f); the 1 uA reference must keep flowing to feed the held ramp master, so with it standby is about 1.93 uA, over the stretch goal of 1 uA. | The sensor is duty-cycled and wakes for each frame. The heavy bias lines (about 17 pF on the units' gate line and 16 pF on the column loads' line) are held through standby or fast-started, because a diode of a few uA would need 9 to 18 us to charge them. |
 | unit array and gain | An 11-bit thermometric array. 8 bits set the analog gain from 0.25 to 16, and the slope spans 30 mV/us to 0.5 V/us in 1 mV/us steps. | 16 thermometric units: 8 run in the fine segment (50 mV/us, one LSB of 500 uV a clock at 100 MHz) and all 16 in the coarse segment. The gain is fixed. | The specification asks for one 512 mV range. Programmable analog gain, with a four-segment ramp, is later work. |
 | unit current and master | Not described. The paper gives no unit current and does not say how the units are biased. | 60.1 nA a unit, each unit four nfet_01v8 W=6 L=12.5 in series under a cascode, steered between the ramp and a dump node. All units and trim segments share one master gate line. | Long units keep the unit mismatch near 0.55%. A master for each group would put the difference of the two masters into the slope ratio at half its size. Steering, rather than switching, keeps each cascode node up, so the knee is a clean current step. |
 | trim | 3 bits trim the lot-to-lot mismatch of the fringe capacitances and the integration current. | 3 bits steer binary segments of the shared master (drawn as 0.08, 0.16 and 0.32 of a unit, at the unit's length) onto the coarse group or to dump, and a fixed copy of 0.32 of a unit (drawn) runs with the fine group. The segments carry 0.066, 0.116 and 0.270 of a unit at tt, less than their drawn shares. This trims the slope ratio from -1.6% to +1.1% at tt in unequal steps of 0.25% to 0.44%, with a ratio of exactly two at the middle code. The absolute slope is not trimmed. | The ratio sets the DNL at the knee, while the absolute slope sets only the gain, which moves with the MIM and is given as a figure. The fixed copy makes both groups equal at the middle code, so the segments' width errors cancel there. |

@@ -249,4 +249,21 @@ Results of attempt 3 on the schematic with ramp_core extracted (`signoff sim sig
 | wakeup, 1 ms of standby | 1.414 | 1.327 | 1.458 | 3.881 | 3.880 us |
 | wakeup_power, 1 us and 1 ms supply ramps | 1.461, 1.512 | 1.505, at least 6000 | 860, 1205 | 1.425, 1.447 | 1.471, 1.476 us |
 
-The crossings give 1.37 to 1.56 us. standby stays at 0.913 uA, ramp_psrr at 54.2 dB or more and buffer_stability at 59.3 deg or more at every corner. The divider's extra 21 uA costs about 0.6 uW a column and nothing in standby. Still open: after a long standby at ff something moves the level until 3.9 us after enable, and at ss a level from power-up settles through the pseudo-resistor for milliseconds (355 uV off 6 ms after enable at ss_hot with the 1 ms ramp). Neither was traced in this change, so both rows stand in signoff/pending with these figures.
+The crossings give 1.37 to 1.56 us. standby stays at 0.913 uA, ramp_psrr at 54.2 dB or more and buffer_stability at 59.3 deg or more at every corner. The divider's extra 21 uA costs about 0.6 uW a column and nothing in standby. Two cases stayed out of their band: 3.88 us after 1 ms of standby at ff, and milliseconds after power-up at ss.
+
+| failure | cause | fix |
+| --- | --- | --- |
+| 3.88 us at ff_cold and ff_hot after 1 ms of standby | The bench's long-standby run, meant to hold the level with no rows, still ran the first row's pixel reset, light and auto-zero; at ff the pixel reset kicked the held level by 266 uV at 3.88 us after en. | The column stays idle after the pre-read when rows = 0. ff_cold and ff_hot then give 1.35 to 1.43 us (commit 7bffa00). |
+| At least 6000 us at ss_hot after a 1 ms supply ramp | wakeup_power set method=gear before reset, which drops it, so the run took trapezoidal steps of up to 1 us and rang from step to step by about 2.5 mV on the divider tap. | Set gear after reset. ss_hot then gives 1.35 and 1.50 us (commit 7bffa00). |
+| 991 and 1247 us at ss_cold after power-up | From 0 V the reset driver's local bias (2 uA into 1 pF and the tail and sink gates) came up 0.8 us after en, so the driver was still slewing the ramp when fast start ended at 1.2 us, and its input pair left 0.57 mV on the filtered level. | Attempt 4: a boosted diode on the local bias, eight fingers each side, for the length of fast start. Its hand-over stepped the local bias by 6 to 9 mV and pushed the held ramp out of its band until after ready at ss_hot and ss_cold (473 and 310 uV at ready after 8 us of standby). |
+| Attempt 4's hand-over step | The boost switches' channel charge and the boost diode's drain overlap, on a node of about 1.4 pF. | Attempt 5: no boost; the local reference and its diode carry 8 uA (eight fingers each) at all times, so the node comes up about 0.15 us after vbp and the tail and sink keep their currents. The ramp generator is shared by the 64 columns, so the extra 6 uA costs about 0.2 uW a column. |
+
+The benches now hold the level for 2 ms after en rather than 6 ms: with the final value taken from the awake operating point, two time constants of the filter show whether it stays. Results of attempt 5 on the schematic with ramp_core extracted (`signoff sim signoff/aarampcolumn.toml wakeup wakeup_power ramp --samples 0`, commit ac6ec5f), in us:
+
+| case | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| wakeup, 8 us of standby | 1.368 | 1.397 | 1.414 | 1.340 | 1.375 |
+| wakeup, 1 ms of standby | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 |
+| wakeup_power, 1 us and 1 ms supply ramps | 1.450, 1.443 | 1.487, 1.484 | 1.471, 1.473 | 1.379, 1.380 | 1.623, 1.632 |
+
+Every case is within 6 uV of the awake operating point 2 ms after en. The same change, with the 6 ms holds, gave standby 0.926 uA, ramp_psrr 54.2 dB or more and buffer_stability 59.3 deg or more at every corner (`signoff sim signoff/aarampcolumn.toml psrr stability standby --samples 0`), and the ramp rows stay met (slope_ratio 1.9905 to 1.9993). What is left of the wake-up at every case is the bias cell's hand-over at the end of fast start, which moves the held ramp by 4.2 to 4.6 mV at ss_hot and ss_cold (probe runs of this change) and settles 0.14 to 0.43 us after fast start ends.
