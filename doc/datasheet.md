@@ -101,43 +101,41 @@ The code is the signal value less the offset code plus a pedestal of 16, clamped
 
 Each figure names its run and its view. Schematic means the leaf cells' xschem netlists; wherever a bench holds ramp_core, it is simulated from its extracted layout (capacitance only), and `extracted` marks a row on that layout alone. Noise figures are estimates from .noise. Where a bench prints more than one value at a corner, the table gives the worst.
 
-Every figure here comes from CI's clean-clone run on commit 588cb32, except the wake-up and standby rows, whose bench column names their own run. That run (`bash .ci/run` with an empty HOME, 1746 s on 8 cores) ended SIGNOFF PASS in all three configurations: aarampcolumn (27 of 27 rows, 4 of 4 faults), ramp_core (the drawn core alone, extracted) and crossing.
+Every figure here comes from CI's clean-clone run on commit 7403b13 (`bash .ci/run` with an empty HOME, 4880 s on 8 cores), which ended SIGNOFF PASS in all three configurations: aarampcolumn (28 of 28 rows, 4 of 4 faults), ramp_core (the drawn core alone, extracted) and crossing.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench | view |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| convert_typical | at most 3 LSB | 1.100 LSB | | | | | convert, k = 7 | schematic, ramp_core extracted |
-| convert_corners | at most 6 LSB | 1.100 | 1.675 | 1.911 | 1.832 | 1.087 LSB | convert, k = 7 | schematic, ramp_core extracted |
-| convert_mismatch (project row) | at most 3 LSB | 2.782 LSB (1.590 to 2.782 over 3 samples) | | | | | convert, 3 fixed-seed samples | schematic, ramp_core extracted |
-| column_drift (project row) | at most 0.5 LSB | 0.330 | 0.445 | 0.327 | 0.289 | 0.426 LSB | convert | schematic, ramp_core extracted |
-| column_power | at most 50 uW | 19.73 uW | | | | | convert, averaged over a row | schematic, ramp_core extracted |
-| wakeup | at most 2 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | wakeup bench, worst of 8 us and 1 ms of standby, `signoff sim` on commit ac6ec5f | schematic, ramp_core extracted |
-| wakeup_stretch (stretch, unmet) | at most 1 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | the same run | schematic, ramp_core extracted |
-| wakeup_power_up (project row) | at most 2 us | 1.450 | 1.487 | 1.473 | 1.380 | 1.632 us | wakeup_power bench, worst of 1 us and 1 ms supply ramps, the same run | schematic, ramp_core extracted |
-| standby (stretch) | at most 1 uA | | | | 0.926 uA at 85 C, the block alone; with the 1 uA reference about 1.93 uA, over the 1 uA stretch goal | | standby, without the reference, `signoff sim` on commit ac6ec5f | schematic, ramp_core extracted |
-| slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9904 | ramp, trim code 4 | schematic, ramp_core extracted |
-| slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.002 | 1.996 to 2.003 | 1.989 to 1.997 | 1.988 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
-| ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0087 | 0.0363 LSB | ramp | schematic, ramp_core extracted |
-| ramp_inl_coarse | at most 0.5 LSB | 0.169 | 0.035 | 0.008 | 0.201 | 0.086 LSB | ramp | schematic, ramp_core extracted |
+| convert_typical | at most 3 LSB | 1.070 LSB |  |  |  |  | convert, k = 7 | schematic, ramp_core extracted |
+| convert_corners | at most 6 LSB | 1.070 | 1.688 | 1.943 | 1.485 | 1.164 LSB | convert, k = 7 | schematic, ramp_core extracted |
+| convert_mismatch (project row) | at most 3 LSB | 1.875 LSB (1.255 to 1.875 over 3 samples) |  |  |  |  | convert, 3 fixed-seed samples | schematic, ramp_core extracted |
+| column_drift (project row) | at most 0.5 LSB | 0.330 | 0.445 | 0.328 | 0.290 | 0.425 LSB | convert | schematic, ramp_core extracted |
+| column_power | at most 50 uW | 20.43 uW |  |  |  |  | convert, averaged over a row | schematic, ramp_core extracted |
+| wakeup | at most 2 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | wakeup, worst of 8 us and 1 ms of standby | schematic, ramp_core extracted |
+| wakeup_stretch (stretch, unmet) | at most 1 us | 1.407 | 1.430 | 1.430 | 1.381 | 1.518 us | wakeup | schematic, ramp_core extracted |
+| wakeup_power_up (project row) | at most 2 us | 1.450 | 1.487 | 1.473 | 1.380 | 1.632 us | wakeup_power, worst of 1 us and 1 ms supply ramps | schematic, ramp_core extracted |
+| standby (stretch) | at most 1 uA |  |  |  | 0.926 uA at 85 C, the block alone; with the 1 uA reference about 1.93 uA, over the 1 uA stretch goal |  | standby, without the reference | schematic, ramp_core extracted |
+| slope_ratio | 1.97 to 2.03 | 1.9967 | 1.9990 | 1.9993 | 1.9922 | 1.9905 | ramp, trim code 4 | schematic, ramp_core extracted |
+| slope_ratio_mismatch | 1.97 to 2.03 | 1.993 to 2.000 | 1.996 to 2.001 | 1.996 to 2.003 | 1.989 to 1.996 | 1.989 to 1.994 | ramp, 12 fixed-seed samples a corner | schematic, ramp_core extracted |
+| ramp_inl_fine | at most 0.5 LSB | 0.0038 | 0.0026 | 0.0023 | 0.0086 | 0.0354 LSB | ramp | schematic, ramp_core extracted |
+| ramp_inl_coarse | at most 0.5 LSB | 0.168 | 0.034 | 0.008 | 0.204 | 0.087 LSB | ramp | schematic, ramp_core extracted |
 | core_inl | at most 0.5 LSB | 0.286 | 0.063 | 0.008 | 0.262 | 0.107 LSB | core (ramp_core configuration), worse segment | extracted |
-| ramp_psrr | at least 36 dB | 55.2 | 56.0 | 56.1 | 54.4 | 54.3 dB | psrr, worse of the fine and coarse holds | schematic, ramp_core extracted |
-| buffer_stability | at least 50 deg | 62.6 | 64.9 | 68.8 | 59.6 | 59.3 deg | stability, worst of the three loops (the reset driver's) | schematic, ramp_core extracted |
-| input_noise | at most 400 uV rms | | 199.0 uV rms | | | | noise, longest trip-to-trip time | schematic, estimate from .noise |
-| knee_agreement | at most 1 LSB | 0.135 | 0.091 | 0.046 | 0.057 | 0.105 LSB | model | model against schematic, ramp_core extracted |
-| dnl_fine | at most 0.7 step | 0.51 | 0.50 | 0.49 | 0.45 | 0.54 step | model, k found at each corner | model |
-| dnl_coarse | at most 0.7 step | 0.175 | 0.185 | 0.195 | 0.175 | 0.15 step | model, k found at each corner | model |
-| knee_pin (project row) | held pin less k, 0 at tt | 0 (k = 7) | | | | | model; k = 8, 8, 6 and 7 at the other corners | model |
-| knee_band (project row) | at most 0.5 LSB | 0.278 | 0.284 | 0.316 | 0.261 | 0.257 LSB | model, second row through the knee band | model against schematic, ramp_core extracted |
-| model_noise (project row) | at most 400 uV rms | | 199.1 uV rms | | | | model, longest trip-to-trip time | model on .noise of the schematic |
+| ramp_psrr | at least 36 dB | 55.2 | 56.0 | 56.1 | 54.4 | 54.2 dB | psrr, worse of the fine and coarse holds | schematic, ramp_core extracted |
+| buffer_stability | at least 50 deg | 62.5 | 64.7 | 68.6 | 59.7 | 59.3 deg | stability, worst of the three loops (the reset driver's) | schematic, ramp_core extracted |
+| input_noise | at most 400 uV rms |  | 199.0 uV rms |  |  |  | noise, longest trip-to-trip time | schematic, estimate from .noise |
+| knee_agreement | at most 1 LSB | 0.129 | 0.104 | 0.066 | 0.044 | 0.102 LSB | model | model against schematic, ramp_core extracted |
+| dnl_fine | at most 0.7 step | 0.51 | 0.50 | 0.49 | 0.46 | 0.54 step | model, k found at each corner | model |
+| dnl_coarse | at most 0.7 step | 0.17 | 0.185 | 0.195 | 0.175 | 0.15 step | model, k found at each corner | model |
+| knee_pin (project row) | held pin less k, 0 at tt | 0 (k = 7) |  |  |  |  | model; k = 8, 8, 6 and 7 at the other corners | model |
+| knee_band (project row) | at most 0.5 LSB | 0.285 | 0.279 | 0.310 | 0.268 | 0.252 LSB | model, second row through the knee band | model against schematic, ramp_core extracted |
+| model_noise (project row) | at most 400 uV rms |  | 199.1 uV rms |  |  |  | model, longest trip-to-trip time | model on .noise of the schematic |
 | comparator_knee_spread (project row) | sigma at most 0.1666 LSB | 0.082 | 0.085 | 0.094 | 0.120 | 0.116 LSB | comparator, 100 fixed-seed samples a corner | schematic |
 | select_overdrive (project row) | at least 0.150 V | 0.876 | 0.778 | 0.602 | 0.993 | 1.169 V | pixel_dc | schematic |
 | load_floor (project row) | at most 2% | 0.76 | 1.32 | 0.51 | 0.47 | 1.20% | pixel_dc | schematic |
 | pixel_hold (project row) | at most 100 mV/ms | 0.1 | 15.5 | 0.1 | 0.1 | 23.1 mV/ms | pixel_hold | schematic |
-| logic_bench | 0 mismatches | 0 of 1280 codes | | | | | logic | RTL in Icarus |
-| logic_reset | 0 unknown outputs | 0 | | | | | logic, reset test | RTL in Icarus |
-| flow_slack | at least 0 ns | 0.1235 ns (hold, fast corner; setup 2.482 ns at the slow corner) | | | | | flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
-| flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) | | | | | flow | routed column_logic |
-
-CI's clean-clone run on commit 0658905 (`bash .ci/run` with an empty HOME, 3882 s on 8 cores, aarampcolumn SIGNOFF OPEN with 26 of 28 rows and 4 of 4 faults, wakeup and wakeup_power_up pending; ramp_core and crossing SIGNOFF PASS) carries the reset level's divider and fast-start switch of the wake-up fix, but not its local bias of 8 uA. Its figures for the other rows differ a little from those above: convert_typical 1.382 LSB, convert_corners 1.185 to 1.930 LSB, convert_mismatch 1.170 to 1.887 LSB, column_power 20.25 uW (the reset divider now draws 26 uA and its replica divider 4.4 uA), knee_agreement 0.044 to 0.129 LSB and knee_band 0.254 to 0.310 LSB, and every other row is met at every corner.
+| logic_bench | 0 mismatches | 0 of 1280 codes |  |  |  |  | logic | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 |  |  |  |  | logic, reset test | RTL in Icarus |
+| flow_slack | at least 0 ns | 0.1279 ns (hold, fast corner; setup 2.814 ns at the slow corner) |  |  |  |  | flow, 5% derate | routed column_logic, sky130_fd_sc_hd slow and fast Liberty |
+| flow_violations | 0 | 0 (0 routing DRC, 0 antenna nets) |  |  |  |  | flow | routed column_logic |
 
 Wake-up is met. Against the awake operating point the held ramp level is within 250 uV for good 1.34 to 1.52 us after enable, after 8 us and after 1 ms of standby, and 1.38 to 1.63 us after enable at the first enable after a supply ramp of 1 us or 1 ms, at every corner; 2 ms after enable every case is within 6 uV of its final value. The last of that time is the bias cell's hand-over at the end of fast start (wake-up clock 120), which moves the held ramp by a few mV for 0.14 to 0.43 us. The reset driver's local bias now draws 8 uA rather than 2 uA, so that the driver has settled before fast start ends after power-up; with the change standby is 0.926 uA at ff_cold and 85 C and ramp_psrr and buffer_stability hold at every corner (Design notes, section Reset level at wake-up). The wakeup bench holds the level for 2 ms in its long-standby case, and the wakeup_power bench for 2 ms after each supply ramp.
 
